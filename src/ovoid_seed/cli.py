@@ -1,0 +1,58 @@
+# ==============================================================================
+# cli.py : the ovoid-seed command
+# ==============================================================================
+"""ovoid-seed build: writes the GDS and LEF of every leaf under a folder."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from ovoid_seed.leaves import LEAVES, Leaf
+from ovoid_seed.pdk.draw import component
+from ovoid_seed.views.lef import write_lef
+
+
+def all_rects(leaf: Leaf) -> list:
+    groups = leaf.module.shapes()
+    return [rect for group in groups.values() for rect in group]
+
+
+def build(out: Path, names: list[str]) -> list[Path]:
+    """GDS and LEF of the named leaves under out/gds and out/lef."""
+    unknown = [name for name in names if name not in LEAVES]
+    if unknown:
+        raise SystemExit(f"ovoid-seed: unknown leaf {', '.join(unknown)}; the leaves are {', '.join(LEAVES)}")
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in names:
+        leaf = LEAVES[name]
+        rects = all_rects(leaf)
+        cell = component(name, rects, leaf.module.ports())
+        gds = out / "gds" / f"{name}.gds"
+        cell.write_gds(gds)
+        lef = out / "lef" / f"{name}.lef"
+        lef.write_text(write_lef(name, leaf.module.WIDTH, leaf.module.HEIGHT, rects,
+                                 leaf.module.ports(), leaf.directions))
+        written += [gds, lef]
+    return written
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="ovoid-seed", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    builder = commands.add_parser("build", help="write GDS and LEF of the leaves")
+    builder.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+    builder.add_argument("cells", nargs="*", help="leaves to build (default all)")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "build":
+        for path in build(arguments.out, arguments.cells or list(LEAVES)):
+            print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+# ==============================================================================
+# bit_tg.py : transmission-gate bit cell ovoid_bit_tg
+# ==============================================================================
+"""Layout of ovoid_bit_tg on the bit and row pitch.
+
+Each half holds one column: a vertical nfet strip (read enable, read data,
+inverter pull-down, loop gate) below a vertical pfet strip (loop gate,
+inverter pull-up). The equaliser sits on the centre line. The right half is
+the mirror image of the left half.
+
+A planar layout of a cross-coupled pair cannot be exactly mirror-symmetric:
+any shape on the centre line is its own mirror, so Q and QB cannot both cross
+it. The two crossing wires are therefore drawn as one group for QB and, for
+Q, the mirror image of that group moved up by one met1 track. Every other
+shape is exactly mirror-symmetric, and the groups are equal in every layer.
+"""
+
+from __future__ import annotations
+
+from functools import cache
+
+from ovoid_seed.pdk.devices import mcon, mos_strip, poly_contact, tap, via1
+from ovoid_seed.pdk.geometry import Rect, box
+from ovoid_seed.pdk.rules import BIT_PITCH, BIT_SIZES, NFET, PFET, ROW_PITCH, rule
+
+NAME = "ovoid_bit_tg"
+PORTS = ("EQ", "EQB", "RWL", "BL", "BLB", "VPWR", "VGND")
+
+# ------------------------------------------------------------------ frame
+WIDTH  = BIT_PITCH.value
+HEIGHT = ROW_PITCH.value
+AXIS   = WIDTH / 2
+
+RAIL      = 0.30      # VGND and VPWR rail height, met1
+LINE      = 0.23      # row line height, met1 (mcon with m1.4 above and below)
+
+# ------------------------------------------------------------------ left column
+COLUMN    = 1.56      # strip centre; its psdm keeps nsdm.2 (0.38 um) from the equaliser's
+BIT_LINE  = 1.61      # met2 track of BL (0.23 + 3 x 0.46)
+BIT_LINE_WIDTH = 0.26  # via with m2.4 on both sides
+SPINE     = 2.185     # poly joining the data, pull-down and pull-up gates
+VPWR_TIE  = 0.24      # li1 feeding the loop nfet gate from VPWR
+VGND_TIE  = 0.64      # li1 feeding the loop pfet gate from VGND
+NA_WIRE   = 1.14      # li1 joining the inverter output in both strips
+
+# ------------------------------------------------------------------ rows
+Y_BL      = 0.57      # BL contact of the nfet strip
+NFET_ITEMS = ["c", "g", "p", "g", "c", "g", "c", "g", "c"]   # BL RWL . data VGND pull-down NA loop Q
+Y_QP      = 3.525     # Q contact of the pfet strip
+PFET_ITEMS = ["c", "g", "c", "g", "c"]                       # Q loop NA pull-up VPWR
+NWELL_Y   = 2.80
+EQN_Y     = (1.62, 2.46)
+EQP_Y     = (3.38, 4.22)
+Y_RWL     = 0.955
+Y_EQ      = 1.345
+Y_EQB     = 4.545
+Y_QB_BAR  = 2.69      # crossing of QB, one met1 track below that of Q
+Y_Q_BAR   = Y_QB_BAR + 0.37
+TAP_X     = {"ptap": (0.14, 0.89), "ntap": (0.18, 0.93)}
+TAP_Y     = {"ptap": (0.14, 0.44), "ntap": (4.62, 4.92)}
+Y_RAIL_CONTACT = {"ptap": 0.15, "ntap": 4.95}
+HVTP      = (1.17, 3.20, WIDTH - 1.17, 4.71)
+
+
+def _sizes() -> dict[str, float]:
+    inverter_n, inverter_p, length, _ = BIT_SIZES["inverter"]
+    loop_n, loop_p, _, _ = BIT_SIZES["loop"]
+    read_n, _, _, _ = BIT_SIZES["read"]
+    equaliser_n, equaliser_p, _, _ = BIT_SIZES["equaliser"]
+    widths = {inverter_n, inverter_p, loop_n, loop_p, read_n}
+    if len(widths) != 1:
+        raise ValueError(f"the strips draw one width for all their devices, not {sorted(widths)}")
+    return {"strip": widths.pop(), "length": length, "eq_n": equaliser_n, "eq_p": equaliser_p}
+
+
+# ==============================================================================
+# left half
+# ==============================================================================
+def _left_half() -> list[Rect]:
+    sizes = _sizes()
+    strip_width, length = sizes["strip"], sizes["length"]
+    rects: list[Rect] = []
+
+    # strips
+    nfet = mos_strip(NFET, COLUMN, Y_BL - 0.145, strip_width, NFET_ITEMS, length)
+    pfet = mos_strip(PFET, COLUMN, Y_QP - 0.145, strip_width, PFET_ITEMS, length)
+    rects += nfet.rects + pfet.rects
+    y_rwl_gate, y_data, y_pull_down, y_loop_n = nfet.gates
+    _, y_ground, y_na_n, y_q_n = nfet.contacts
+    y_loop_p, y_pull_up = pfet.gates
+    y_q_p, y_na_p, y_power = pfet.contacts
+    strip_low, strip_high = COLUMN - strip_width / 2, COLUMN + strip_width / 2
+    half_gate = length / 2
+
+    # spine joining data, pull-down and pull-up gates (net QB on the left)
+    rects.append(Rect("POLY", SPINE - 0.075, y_data - half_gate, SPINE + 0.075, y_pull_up + half_gate))
+    for y in (y_data, y_pull_down, y_pull_up):
+        rects.append(Rect("POLY", strip_high, y - half_gate, SPINE, y + half_gate))
+
+    # loop gates tied on, read enable to RWL, all contacted outside the strip
+    for x, y in ((VPWR_TIE, y_loop_n), (VGND_TIE, y_loop_p), (VPWR_TIE, y_rwl_gate)):
+        rects.append(Rect("POLY", x, y - half_gate, strip_low, y + half_gate))
+        rects += poly_contact(x, y)
+    npc_half = 0.085 + rule("licon.15")
+    for y in (y_loop_n, y_rwl_gate):
+        # npc runs to the cell edge so that abutted cells merge it (npc.2)
+        rects.append(Rect("NPC", 0.0, y - npc_half, VPWR_TIE + npc_half, y + npc_half))
+    rects.append(Rect("LI", VPWR_TIE - 0.085, y_rwl_gate - 0.165, VPWR_TIE + 0.085, Y_RWL + 0.085))
+    rects += mcon(VPWR_TIE, Y_RWL)
+
+    # li1 wiring
+    rects.append(Rect("LI", VPWR_TIE - 0.085, y_loop_n - 0.165, VPWR_TIE + 0.085, Y_RAIL_CONTACT["ntap"] + 0.085))
+    rects.append(Rect("LI", VGND_TIE - 0.085, Y_RAIL_CONTACT["ptap"] - 0.085, VGND_TIE + 0.085, y_loop_p + 0.165))
+    rects.append(Rect("LI", VGND_TIE - 0.085, y_ground - 0.085, strip_low + 0.045, y_ground + 0.085))
+    rects.append(Rect("LI", NA_WIRE - 0.085, y_na_n - 0.085, NA_WIRE + 0.085, y_na_p + 0.085))
+    for y in (y_na_n, y_na_p):
+        rects.append(Rect("LI", NA_WIRE - 0.085, y - 0.085, strip_low + 0.045, y + 0.085))
+    rects.append(Rect("LI", COLUMN - 0.085, y_q_n, COLUMN + 0.085, y_q_p))
+    rects.append(Rect("LI", COLUMN - 0.085, y_power, COLUMN + 0.085, Y_RAIL_CONTACT["ntap"] + 0.085))
+    rects += mcon(COLUMN, Y_RAIL_CONTACT["ntap"])
+
+    # bitline
+    rects += mcon(COLUMN, Y_BL)
+    rects += via1(BIT_LINE, Y_BL)
+    rects.append(Rect("MET1", COLUMN - 0.145, Y_BL - 0.13, BIT_LINE + 0.16, Y_BL + 0.13))
+    rects.append(Rect("MET2", BIT_LINE - BIT_LINE_WIDTH / 2, 0.0, BIT_LINE + BIT_LINE_WIDTH / 2, HEIGHT))
+
+    # taps
+    for kind in ("ptap", "ntap"):
+        x0, x1 = TAP_X[kind]
+        y0, y1 = TAP_Y[kind]
+        rects += tap(kind, x0, y0, x1, y1)
+        y_rail = Y_RAIL_CONTACT[kind]
+        rects.append(Rect("LI", x0, min(y0, y_rail - 0.085), x1, max(y1, y_rail + 0.085)))
+        for x in (x0 + 0.17, x1 - 0.17):
+            rects += mcon(x, y_rail)
+    # implants of the taps reach the cell edges, so abutted cells merge them
+    rects.append(Rect("PSDM", 0.0, 0.0, TAP_X["ptap"][1] + 0.125, TAP_Y["ptap"][1] + 0.125))
+    rects.append(Rect("NSDM", 0.0, TAP_Y["ntap"][0] - 0.125, TAP_X["ntap"][1] + 0.125, HEIGHT))
+
+    # equaliser contacts, left side (Q)
+    x_eq = AXIS - 0.215
+    rects.append(Rect("LI", x_eq - 0.085, EQN_Y[0], x_eq + 0.085, EQP_Y[1]))
+    return rects
+
+
+# ==============================================================================
+# centre line
+# ==============================================================================
+def _centre() -> list[Rect]:
+    sizes = _sizes()
+    rects: list[Rect] = []
+
+    # equaliser, horizontal strips with the gate on the centre line
+    start = AXIS - 0.215 - 0.145
+    for device, (y0, y1), width in ((NFET, EQN_Y, sizes["eq_n"]), (PFET, EQP_Y, sizes["eq_p"])):
+        if abs((y1 - y0) - width) > 1e-9:
+            raise ValueError(f"equaliser rows {y0}..{y1} do not hold width {width}")
+        strip = mos_strip(device, (y0 + y1) / 2, start, width, ["c", "g", "c"], sizes["length"], vertical=False)
+        rects += strip.rects
+    rects.append(Rect("POLY", AXIS - 0.075, Y_EQ, AXIS + 0.075, EQN_Y[0]))
+    rects.append(Rect("POLY", AXIS - 0.075, EQP_Y[1], AXIS + 0.075, Y_EQB))
+    rects += poly_contact(AXIS, Y_EQ, li_vertical=False)
+    rects += poly_contact(AXIS, Y_EQB, li_vertical=False)
+    rects += mcon(AXIS, Y_EQ)
+    rects += mcon(AXIS, Y_EQB)
+
+    # rails and row lines
+    rects.append(Rect("MET1", 0.0, 0.0, WIDTH, RAIL))
+    rects.append(Rect("MET1", 0.0, HEIGHT - RAIL, WIDTH, HEIGHT))
+    for y in (Y_RWL, Y_EQ, Y_EQB):
+        rects.append(box("MET1", AXIS, y, WIDTH, LINE))
+
+    # wells, threshold, boundary
+    rects.append(Rect("NWELL", 0.0, NWELL_Y, WIDTH, HEIGHT))
+    rects.append(Rect("HVTP", *HVTP))
+    rects.append(Rect("BOUNDARY", 0.0, 0.0, WIDTH, HEIGHT))
+    return rects
+
+
+# ==============================================================================
+# crossing of Q and QB
+# ==============================================================================
+def crossing_qb() -> list[Rect]:
+    """QB from its node on the right to the gates of the left column."""
+    rects = poly_contact(SPINE, Y_QB_BAR)
+    for x in (SPINE, AXIS + 0.215, WIDTH - COLUMN):
+        rects += mcon(x, Y_QB_BAR)
+    rects.append(Rect("MET1", SPINE - 0.145, Y_QB_BAR - LINE / 2, WIDTH - COLUMN + 0.145, Y_QB_BAR + LINE / 2))
+    return rects
+
+
+def crossing_q() -> list[Rect]:
+    """Q: the QB group mirrored and moved up by one met1 track."""
+    return [rect.mirrored(AXIS).moved(dy=Y_Q_BAR - Y_QB_BAR) for rect in crossing_qb()]
+
+
+@cache
+def shapes() -> dict[str, tuple[Rect, ...]]:
+    """The cell's rectangles in three groups: symmetric, and each crossing."""
+    left = _left_half()
+    symmetric = left + [rect.mirrored(AXIS) for rect in left] + _centre()
+    return {"symmetric": tuple(symmetric), "crossing_qb": tuple(crossing_qb()), "crossing_q": tuple(crossing_q())}
+
+
+# ------------------------------------------------------------------ ports
+# (name, layer, rectangle) of every port, labelled on metal in the top cell
+def ports() -> list[tuple[str, str, Rect]]:
+    half = BIT_LINE_WIDTH / 2
+    return [
+        ("VGND", "MET1", Rect("MET1", 0.0, 0.0, WIDTH, RAIL)),
+        ("VPWR", "MET1", Rect("MET1", 0.0, HEIGHT - RAIL, WIDTH, HEIGHT)),
+        ("RWL",  "MET1", box("MET1", AXIS, Y_RWL, WIDTH, LINE)),
+        ("EQ",   "MET1", box("MET1", AXIS, Y_EQ, WIDTH, LINE)),
+        ("EQB",  "MET1", box("MET1", AXIS, Y_EQB, WIDTH, LINE)),
+        ("BL",   "MET2", Rect("MET2", BIT_LINE - half, 0.0, BIT_LINE + half, HEIGHT)),
+        ("BLB",  "MET2", Rect("MET2", WIDTH - BIT_LINE - half, 0.0, WIDTH - BIT_LINE + half, HEIGHT)),
+    ]

@@ -1,0 +1,125 @@
+# ==============================================================================
+# rules.py : rule table of the generators
+# ==============================================================================
+"""Every number that the generators use, each with the name of its rule.
+
+Design-rule values come from the kit's periphery rules and carry the rule
+name used there (for example licon.1). The pitches, the minimum device width
+and the device sizes are the project's own and carry the reason for them.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Rule:
+    name:   str      # the kit's rule name, or "ovoid" for a project value
+    value:  float    # um, or a count
+    about:  str
+
+
+# ------------------------------------------------------------------ grid
+GRID = 0.005   # x.1b, every vertex on the 5 nm manufacturing grid
+
+# ------------------------------------------------------------------ periphery rules
+RULES: dict[str, Rule] = {rule.name: rule for rule in (
+    Rule("nwell.1",     0.84,  "nwell width"),
+    Rule("nwell.2a",    1.27,  "nwell spacing"),
+    Rule("difftap.1",   0.15,  "diff or tap width"),
+    Rule("difftap.2",   0.42,  "transistor width outside areaid.sc"),
+    Rule("difftap.3",   0.27,  "diff or tap spacing"),
+    Rule("difftap.8",   0.18,  "nwell enclosure of p+ diff"),
+    Rule("difftap.9",   0.34,  "n+ diff spacing to nwell"),
+    Rule("difftap.10",  0.18,  "nwell enclosure of n+ tap"),
+    Rule("difftap.11",  0.13,  "p+ tap spacing to nwell"),
+    Rule("poly.1a",     0.15,  "poly width, the least gate length"),
+    Rule("poly.2",      0.21,  "poly spacing"),
+    Rule("poly.4",      0.075, "poly on field spacing to diff"),
+    Rule("poly.5",      0.055, "poly on field spacing to tap"),
+    Rule("poly.6",      0.30,  "gate spacing to tap"),
+    Rule("poly.7",      0.25,  "diff extension beyond gate (source and drain length)"),
+    Rule("poly.8",      0.13,  "poly extension beyond gate (end cap)"),
+    Rule("npc.1",       0.27,  "npc width"),
+    Rule("npc.2",       0.27,  "npc spacing"),
+    Rule("npc.4",       0.09,  "npc spacing to gate"),
+    Rule("nsdm.1",      0.38,  "nsdm and psdm width"),
+    Rule("nsdm.2",      0.38,  "nsdm and psdm spacing"),
+    Rule("nsdm.5a",     0.125, "nsdm and psdm enclosure of diff and tap"),
+    Rule("hvtp.1",      0.38,  "hvtp width"),
+    Rule("hvtp.3",      0.18,  "hvtp enclosure of pfet gate"),
+    Rule("licon.1",     0.17,  "licon size"),
+    Rule("licon.2",     0.17,  "licon spacing"),
+    Rule("licon.5a",    0.04,  "diff enclosure of licon"),
+    Rule("licon.5c",    0.06,  "diff enclosure of licon on two opposite sides"),
+    Rule("licon.7",     0.12,  "tap enclosure of licon on one of two opposite sides"),
+    Rule("licon.8",     0.05,  "poly enclosure of licon"),
+    Rule("licon.8a",    0.08,  "poly enclosure of licon on two opposite sides"),
+    Rule("licon.9",     0.11,  "poly licon spacing to psdm"),
+    Rule("licon.11",    0.055, "diff licon spacing to gate"),
+    Rule("licon.13",    0.09,  "diff licon spacing to npc"),
+    Rule("licon.14",    0.19,  "poly licon spacing to diff or tap"),
+    Rule("licon.15",    0.10,  "npc enclosure of poly licon"),
+    Rule("li.1",        0.17,  "li1 width"),
+    Rule("li.3",        0.17,  "li1 spacing"),
+    Rule("li.5",        0.08,  "li1 enclosure of licon on two opposite sides"),
+    Rule("li.6",        0.0561, "li1 area"),
+    Rule("ct.1",        0.17,  "mcon size"),
+    Rule("ct.2",        0.19,  "mcon spacing"),
+    Rule("m1.1",        0.14,  "met1 width"),
+    Rule("m1.2",        0.14,  "met1 spacing"),
+    Rule("m1.4",        0.03,  "met1 enclosure of mcon"),
+    Rule("m1.5",        0.06,  "met1 enclosure of mcon on two opposite sides"),
+    Rule("m1.6",        0.083, "met1 area"),
+    Rule("via.1a",      0.15,  "via size"),
+    Rule("via.2",       0.17,  "via spacing"),
+    Rule("via.4a",      0.055, "met1 enclosure of via"),
+    Rule("via.5a",      0.085, "met1 enclosure of via on two opposite sides"),
+    Rule("m2.1",        0.14,  "met2 width"),
+    Rule("m2.2",        0.14,  "met2 spacing"),
+    Rule("m2.4",        0.055, "met2 enclosure of via"),
+    Rule("m2.5",        0.085, "met2 enclosure of via on two opposite sides"),
+    Rule("m2.6",        0.0676, "met2 area"),
+)}
+
+
+def rule(name: str) -> float:
+    """Value of one rule of the table, in um."""
+    if name not in RULES:
+        raise KeyError(f"rule {name!r} is not in the rule table")
+    return RULES[name].value
+
+
+# ------------------------------------------------------------------ project values
+BIT_PITCH = Rule("ovoid", 5.52, "bit pitch, 12 met2 tracks of the hd routing grid (0.46 um)")
+ROW_PITCH = Rule("ovoid", 5.10, "row pitch, 15 met1 tracks of the hd routing grid (0.34 um). "
+                 "The starting value of 16 tracks (5.44 um) gives 30.03 um2 at the bit pitch, over the "
+                 "area goal of 30.0 um2; 15 tracks hold the cell with 0.30 um rails")
+MIN_WIDTH = Rule("ovoid", 0.42, "least device width, because no row template or areaid.sc is drawn (difftap.2)")
+MET2_TRACK = 0.46   # hd routing grid, vertical met2 tracks, offset half a pitch
+MET1_TRACK = 0.34   # hd routing grid, horizontal met1 tracks
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+FLAVOURS = {
+    NFET: "pull-downs, pass and read devices (the kit has no high-threshold nfet)",
+    PFET: "pull-ups and pass pfets, high threshold for low leakage",
+}
+
+# ------------------------------------------------------------------ bit cell sizes
+# (device group, nfet width, pfet width, length, reason)
+BIT_SIZES = {
+    "inverter":  (0.42, 0.42, 0.15, "least size, so that mismatch sets the decision"),
+    "loop":      (0.42, 0.42, 0.15, "least size, loop gates tied on"),
+    "read":      (0.42, None, 0.15, "least size, two in series per node"),
+    "equaliser": (0.84, 0.84, 0.15,
+                  "twice the least width, so that the equaliser wins over the loop at every corner. "
+                  "The study equaliser (report doc/reports/equaliser.txt, schematic, no mismatch) holds Q "
+                  "at 1 or 0 and measures v(Q) - v(QB) as EQ falls. At ss_n40C_1v60 after 4 ns of EQ it "
+                  "leaves 0.048 mV with an nfet of 0.84 um against 6.2 mV with 0.42 um, and at "
+                  "ss_100C_1v60 0.000 mV against 1.3 mV. The difference decays with EQ time at every "
+                  "corner and width, so the equalised state is unique. The pfet is hardly on at "
+                  "ss_n40C_1v60 (Q near 0.71 V) and is sized as the nfet. The two_start bench over "
+                  "mismatch samples holds the choice"),
+}

@@ -1,0 +1,72 @@
+# ==============================================================================
+# ngspice.py : ngspice runner, corner names and measure parsing
+# ==============================================================================
+"""One ngspice run in its own folder, one thread, and its printed figures."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+_CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or a figure it should print is missing or garbled."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    temp:    float
+    vdd:     float
+
+
+def corner(name: str) -> Corner:
+    """A corner from its name of the form PROCESS_TEMPC_VvMV, such as ss_n40C_1v60."""
+    match = _CORNER.match(name)
+    if not match:
+        raise ValueError(f"corner {name!r} is not of the form PROCESS_TEMPC_VvMV with a process of {PROCESSES}")
+    process, minus, temp, volts, millivolts = match.groups()
+    return Corner(name, process, -float(temp) if minus else float(temp), float(f"{volts}.{millivolts}"))
+
+
+def model_library() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's model library cannot be found")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SimulationError(f"model library {path} does not exist")
+    return path
+
+
+def run(deck: str, folder: Path, limit_steps: int = 2_000_000) -> str:
+    """Runs a deck in batch mode in its own folder and returns what ngspice printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    return result.stdout
+
+
+def measure(text: str, name: str) -> float:
+    """The value that ngspice printed as 'name = value'; a missing or garbled one fails."""
+    lines = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    if not lines:
+        raise SimulationError(f"ngspice printed no value for {name}")
+    if len(lines) > 1:
+        raise SimulationError(f"ngspice printed {name} {len(lines)} times")
+    if not re.fullmatch(_NUMBER, lines[0]):
+        raise SimulationError(f"ngspice printed {name} = {lines[0]!r}, which is not a number")
+    return float(lines[0])
