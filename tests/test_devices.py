@@ -73,3 +73,12 @@ def test_tap_too_short_is_refused():
         tap("ptap", 0.0, 0.0, 0.40, 0.30)
     with pytest.raises(DeviceError, match="not ntap or ptap"):
         tap("xtap", 0.0, 0.0, 1.0, 0.3)
+
+
+def test_pfet_with_its_own_well_encloses_the_diffusion():
+    strip = mos_strip(PFET, 1.0, 0.0, 0.42, ["c", "g", "c"], well=True)
+    x0, y0, x1, y1 = strip.diff
+    for layer in ("NWELL", "HVTP"):
+        shape = next(rect for rect in strip.rects if rect.layer == layer)
+        assert (x0 - shape.x0, y0 - shape.y0, shape.x1 - x1, shape.y1 - y1) == pytest.approx((0.18,) * 4)
+    assert not any(rect.layer == "NWELL" for rect in mos_strip(NFET, 1.0, 0.0, 0.42, ["c", "g", "c"], well=True).rects)

@@ -46,12 +46,14 @@ def check_width(width: float, device: str) -> float:
 
 
 def mos_strip(device: str, centre: float, start: float, width: float, items: list[str],
-              length: float = 0.15, vertical: bool = True) -> Strip:
+              length: float = 0.15, vertical: bool = True, well: bool = False) -> Strip:
     """A strip of one device flavour.
 
     items run from start along the strip: "c" a contacted source or drain,
     "g" a gate and "p" a plain region between two gates. A vertical strip
     runs in y at x = centre with horizontal gates; otherwise it runs in x.
+    well draws the pfet's own nwell and hvtp; a leaf that shares them
+    between devices draws them itself.
     """
     if device not in (NFET, PFET):
         raise DeviceError(f"device {device!r} is not drawn here; use {NFET} or {PFET}")
@@ -119,6 +121,10 @@ def mos_strip(device: str, centre: float, start: float, width: float, items: lis
     implant = "NSDM" if device == NFET else "PSDM"
     grow = rule("nsdm.5a")
     strip.rects.append(rect(implant, low - grow, start - grow, high + grow, end + grow))
+    if well and device == PFET:
+        enclosure = max(rule("difftap.8"), rule("hvtp.3"))
+        strip.rects.append(rect("NWELL", low - enclosure, start - enclosure, high + enclosure, end + enclosure))
+        strip.rects.append(rect("HVTP", low - enclosure, start - enclosure, high + enclosure, end + enclosure))
     return strip
 
 
