@@ -14,7 +14,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all env views test unit signoff pending commit-views study clean
+.PHONY: all env views test unit signoff pending commit-views study study-ci clean
 
 all: views
 
@@ -54,13 +54,27 @@ pending:
 test: views
 	$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	@$(MAKE) --no-print-directory signoff
+	$(call timed,studies at CI sample counts,$(MAKE) --no-print-directory study-ci)
 	@$(MAKE) --no-print-directory pending
 
 # ------------------------------------------------------------------ studies
-study: $(VENV)/installed
-	mkdir -p doc/reports build
-	$(PYTHON) -m ovoid_seed.study.equaliser > build/equaliser.txt
-	mv build/equaliser.txt doc/reports/equaliser.txt
+EXTRACTED := build/extracted/ovoid_bit_tg.spice
+.PHONY: $(EXTRACTED)
+
+$(EXTRACTED): views
+	signoff extract signoff/ovoid_cells.toml ovoid_bit_tg
+
+# CI counts: 64 mismatch samples; the bias bound of 0.1 sigma is held here
+study-ci: $(EXTRACTED)
+	mkdir -p build/study
+	$(PYTHON) -m ovoid_seed.study.evaluation --samples 64 --require-bias > build/study/evaluation.txt; \
+	    status=$$?; cat build/study/evaluation.txt; exit $$status
+
+study: $(EXTRACTED)
+	mkdir -p doc/reports build/study
+	$(PYTHON) -m ovoid_seed.study.equaliser > build/study/equaliser.txt
+	$(PYTHON) -m ovoid_seed.study.evaluation --samples 256 --require-bias > build/study/evaluation.txt
+	mv build/study/equaliser.txt build/study/evaluation.txt doc/reports/
 
 clean:
 	rm -rf build

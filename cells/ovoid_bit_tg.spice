@@ -8,12 +8,12 @@
 .subckt ovoid_bit_tg EQ EQB RWL BL BLB VPWR VGND
 
 * ---------------------------------------------------------------- inverter A (input QB, output NA)
-XPA   NA  QB  VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNA   NA  QB  VGND VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XPA   NA  QB  VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30
+XNA   NA  QB  VGND VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.30
 
 * ---------------------------------------------------------------- inverter B (input Q, output NB)
-XPB   NB  Q   VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNB   NB  Q   VGND VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XPB   NB  Q   VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30
+XNB   NB  Q   VGND VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.30
 
 * ---------------------------------------------------------------- loop gates, tied on
 XTPA  NA  VGND Q  VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -22,8 +22,8 @@ XTPB  NB  VGND QB VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XTNB  NB  VPWR QB VGND sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
 * ---------------------------------------------------------------- equaliser
-XEP   Q   EQB QB VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XEN   Q   EQ  QB VGND sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
+XEP   Q   EQB QB VPWR sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
+XEN   Q   EQ  QB VGND sky130_fd_pr__nfet_01v8     w=0.80 l=0.15
 
 * ---------------------------------------------------------------- read stacks
 * Q drives BLB and QB drives BL.

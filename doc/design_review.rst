@@ -31,14 +31,14 @@ The findings below come from the design review of the architecture. The fixes ar
    * - R2
      - With a least-size equaliser the equalised cell keeps its previous value at the slow corners.
      - high
-     - Equaliser nfet and pfet drawn at 0.84 um, twice the least width. The study equaliser (report doc/reports/equaliser.txt) shows the difference that a full-swing start leaves after 4 ns of EQ at ss_n40C_1v60 falling from 6.2 mV (0.42 um) to 0.048 mV (0.84 um), decaying at every corner.
-     - history spec row (two_start over 32 mismatch samples at ss_100C_1v60 and ss_n40C_1v60) and the study's history figure. Part: bit cell benches (work order step 1, second half) and the Monte Carlo study (step 3).
+     - Equaliser nfet 0.80 um and pfet 0.60 um; inverters at twice the least length (P3). EVAL width 6 ns, the least in 1 ns steps at which two_start holds for 32 samples at both slow corners. The study equaliser (report doc/reports/equaliser.txt) shows the difference left by a full-swing start decaying at every corner.
+     - history spec row of signoff ovoid_cells (two_start, 32 samples at ss_100C_1v60 and ss_n40C_1v60): met, 1 in every sample. The history rate over 1,024 samples belongs to the Monte Carlo study (work order step 3); pending row plan:figure:history_rate.
      - open
    * - R3
      - The slow corner for evaluation is ss at -40 C, where the pull-ups are in weak inversion and resolution takes up to about 28 ns.
      - high
-     - ss_n40C_1v60 is a corner of ovoid_cells. t_eq and t_res are stated there as quantiles with the sample count and the fitted time constant; unresolved samples are counted apart from flips.
-     - resolve_time spec row (puf_eval, 32 samples at ss_n40C_1v60) and the read bench after the stated EVAL recovery. Part: bit cell benches and macro.
+     - ss_n40C_1v60 is a corner of ovoid_cells. The study evaluation fits the regeneration time constant at every corner and states t_res as the 99.9 % quantile; unresolved samples fail the resolve_time row and are never dropped.
+     - resolve_time spec row (puf_eval, 32 samples at ss_n40C_1v60): met, 35.3 ns at most. The study evaluation at 64 samples: tau 5.4 ns and t_res 52 ns at ss_n40C_1v60, over the 50 ns budget (pending row plan:figure:t_res). The read bench after the EVAL recovery belongs to the macro.
      - open
    * - R4
      - CI cannot end in 60 minutes on 2 cores if the 8 x 8 read port is characterised in CI.
@@ -77,11 +77,11 @@ The findings below come from the design review of the architecture. The fixes ar
      - the widened pull-down fault on every CI run, and a unit test that the bounds at 256 samples exclude 0.22. Part: Monte Carlo study (work order step 3).
      - open
    * - R10
-     - Evaluation energy grows with the EVAL width, so the 100 fJ budget had no bound.
+     - Evaluation energy grows with the EVAL width, because the equalised pair draws crowbar current for the whole pulse, so the 100 fJ budget had no bound.
      - medium
-     - The budget is stated at tt_025C_1v80 at the stated EVAL width, with the EQ power per bit at every corner.
-     - puf_eval at two EVAL widths, whose energy slope must equal VPWR times the EQ operating-point current within 10 %. Part: bit cell benches.
-     - open
+     - The budget is stated at tt_025C_1v80 at the EVAL width of 6 ns; the study evaluation prints the EQ power per bit at every corner. Inverters at twice the least length halve the crowbar current.
+     - energy spec row (puf_eval at tt_025C_1v80): met. tests/test_evaluation.py runs puf_eval at 4 and 6 ns and checks that the energy slope equals VPWR times the supply current at the EQ operating point within 10 % (6.574 fJ/ns against 6.573 uW on the extracted cell).
+     - closed
 
 3. Cases of the second review of the plan
 =========================================
@@ -141,12 +141,24 @@ The findings below were made while drawing the parts.
    * - P1
      - A planar layout of a cross-coupled pair cannot be exactly mirror-symmetric: a shape on the centre line is its own mirror, so Q and QB cannot both cross it.
      - medium
-     - Every shape of ovoid_bit_tg is mirror-symmetric except the crossing, which is one group for QB and the same group mirrored and moved up by one met1 track for Q, equal in every layer.
-     - tests/test_bit_tg.py: the cell is symmetric outside the crossing, the two groups are mirror images one track apart, and a shape moved by 5 nm on any drawn layer is found. The layout bias that the crossing leaves is measured by puf_offset (bit cell benches).
-     - open until puf_offset runs
+     - Every shape of ovoid_bit_tg is mirror-symmetric except the crossing, which is a met1 bar with its mcons for QB and the same group mirrored and moved up by one met1 track for Q.
+     - tests/test_bit_tg.py: the cell is symmetric outside the crossing, the crossing is met1 and mcon only, the two groups are mirror images one track apart, and a shape moved by 5 nm on any drawn layer is found. The bias that remains is measured by puf_offset (P4).
+     - closed
    * - P2
      - At the starting row pitch of 5.44 um the bit cell measures 30.03 um2, over the area goal of 30.0 um2.
      - low
      - Row pitch of 5.10 um (15 met1 tracks), with 0.30 um rails; the cell measures 28.152 um2.
      - goals check of signoff ovoid_cells (figure ovoid_bit_tg.area_um2).
+     - closed
+   * - P3
+     - With least-length inverters, two_start at ss_n40C_1v60 missed one of 32 samples even at 8 ns of EQ on the extracted cell. During EQ each inverter sits near its trip point and drives its node through a loop gate that is barely on at mid-rail at that corner; the inverter's mismatch current saturates the gate, and its output drifts for tens of ns from where the previous value left it.
+     - high
+     - Inverters at 0.30 um length: the loop gate then holds the inverter output, and the crowbar current during EQ halves (6.6 uW against 12.3 uW at tt_025C_1v80), which pays for the 6 ns EVAL width within the energy budget.
+     - history and energy spec rows of signoff ovoid_cells, both met.
+     - closed
+   * - P4
+     - The first crossing ran its QB bar beside the end of the EQ gate and its Q bar beside the end of the EQB gate. EQ falling and EQB rising then kicked Q up and QB down (108 aF of unbalanced coupling), and the uniformity row read 0.72 at tt_025C_1v80, outside its bounds.
+     - high
+     - Both crossings now pass over the EQ gate poly on the centre line alike, and the nodes meet the equaliser through li1 that is mirror-symmetric. The quiet RWL line lies below the QB bar and a VGND strip (fed by met2 on the centre line) above the Q bar, so both nodes carry the same load (Q 2004 aF, QB 1995 aF extracted).
+     - uniformity spec row (0.50 at tt_025C_1v80 over 64 samples) and the bias of the study evaluation, held at most 0.1 of the offset sigma by make study-ci (--require-bias); puf_offset gives -0.113 mV at tt_025C_1v80 in signoff sim and in the study, against a sigma of about 14 mV.
      - closed

@@ -44,7 +44,7 @@ def test_crossing_is_the_only_asymmetry(built):
     layers = {layer for layer in differences}
     assert layers, "a cross-coupled pair cannot be exactly mirror-symmetric"
     crossing_layers = {rect.layer for rect in crossing()}
-    assert crossing_layers == {"LICON", "POLY", "LI", "NPC", "MCON", "MET1"}
+    assert crossing_layers == {"MCON", "MET1"}
 
 
 def test_crossing_groups_are_mirror_images_one_track_apart():
@@ -112,11 +112,17 @@ def test_schematic_ports_match_the_layout():
 
 
 def test_schematic_devices_match_the_rule_table():
+    from ovoid_seed.pdk.rules import BIT_SIZES, NFET, PFET
     devices = re.findall(r"^X(\w+)\s+.*?(sky130_fd_pr__\w+)\s+w=([\d.]+)\s+l=([\d.]+)", SCHEMATIC.read_text(), re.M)
     assert len(devices) == 14
-    widths = {name: float(w) for name, _, w, _ in devices}
-    assert widths["EN"] == widths["EP"] == 0.84
-    assert all(widths[n] == 0.42 for n in widths if n not in ("EN", "EP"))
+    groups = {"PA": "inverter", "NA": "inverter", "PB": "inverter", "NB": "inverter", "TPA": "loop", "TNA": "loop",
+              "TPB": "loop", "TNB": "loop", "EP": "equaliser", "EN": "equaliser", "RQE": "read", "RQD": "read",
+              "RBE": "read", "RBD": "read"}
+    for name, model, width, length in devices:
+        nfet, pfet, group_length, _ = BIT_SIZES[groups[name]]
+        assert float(width) == (nfet if model == NFET else pfet), name
+        assert float(length) == group_length, name
+        assert model in (NFET, PFET)
 
 
 def test_unknown_leaf_is_refused(tmp_path):

@@ -39,3 +39,12 @@ def test_every_bit_cell_size_is_legal_and_reasoned():
         for width in (nfet, pfet):
             assert width is None or width >= MIN_WIDTH.value, group
         assert length >= rule("poly.1a") and reason
+
+
+def test_eval_width_is_the_benches_width():
+    from pathlib import Path
+
+    from ovoid_seed.pdk.rules import EVAL_WIDTH_NS
+    for bench in ("puf_eval", "two_start", "puf_offset"):
+        text = (Path(__file__).parents[1] / "benches" / f"{bench}.sp").read_text()
+        assert f".param t_eq    = {EVAL_WIDTH_NS.value:g}n" in text, bench

@@ -46,31 +46,33 @@ NA_WIRE   = 1.14      # li1 joining the inverter output in both strips
 # ------------------------------------------------------------------ rows
 Y_BL      = 0.57      # BL contact of the nfet strip
 NFET_ITEMS = ["c", "g", "p", "g", "c", "g", "c", "g", "c"]   # BL RWL . data VGND pull-down NA loop Q
-Y_QP      = 3.525     # Q contact of the pfet strip
+Y_QP      = 3.755     # Q contact of the pfet strip
 PFET_ITEMS = ["c", "g", "c", "g", "c"]                       # Q loop NA pull-up VPWR
-NWELL_Y   = 2.80
-EQN_Y     = (1.62, 2.46)
-EQP_Y     = (3.38, 4.22)
-Y_RWL     = 0.955
-Y_EQ      = 1.345
-Y_EQB     = 4.545
-Y_QB_BAR  = 2.69      # crossing of QB, one met1 track below that of Q
+NWELL_Y   = 3.43
+EQN_Y     = (2.29, 3.09)
+EQP_Y     = (3.62, 4.22)
+Y_RWL     = 1.325
+Y_EQ      = 0.955
+Y_EQB     = 4.54
+Y_QB_BAR  = 1.695     # crossing of QB, one met1 track below that of Q
 Y_Q_BAR   = Y_QB_BAR + 0.37
+Y_LINK    = 2.75      # li1 from the node to its equaliser contacts
 TAP_X     = {"ptap": (0.14, 0.89), "ntap": (0.18, 0.93)}
 TAP_Y     = {"ptap": (0.14, 0.44), "ntap": (4.62, 4.92)}
 Y_RAIL_CONTACT = {"ptap": 0.15, "ntap": 4.95}
-HVTP      = (1.17, 3.20, WIDTH - 1.17, 4.71)
+HVTP      = (1.17, 3.44, WIDTH - 1.17, 4.81)
 
 
 def _sizes() -> dict[str, float]:
-    inverter_n, inverter_p, length, _ = BIT_SIZES["inverter"]
-    loop_n, loop_p, _, _ = BIT_SIZES["loop"]
-    read_n, _, _, _ = BIT_SIZES["read"]
-    equaliser_n, equaliser_p, _, _ = BIT_SIZES["equaliser"]
+    inverter_n, inverter_p, inverter_length, _ = BIT_SIZES["inverter"]
+    loop_n, loop_p, loop_length, _ = BIT_SIZES["loop"]
+    read_n, _, read_length, _ = BIT_SIZES["read"]
+    equaliser_n, equaliser_p, equaliser_length, _ = BIT_SIZES["equaliser"]
     widths = {inverter_n, inverter_p, loop_n, loop_p, read_n}
     if len(widths) != 1:
         raise ValueError(f"the strips draw one width for all their devices, not {sorted(widths)}")
-    return {"strip": widths.pop(), "length": length, "eq_n": equaliser_n, "eq_p": equaliser_p}
+    return {"strip": widths.pop(), "inverter": inverter_length, "loop": loop_length, "read": read_length,
+            "eq_n": equaliser_n, "eq_p": equaliser_p, "equaliser": equaliser_length}
 
 
 # ==============================================================================
@@ -78,28 +80,29 @@ def _sizes() -> dict[str, float]:
 # ==============================================================================
 def _left_half() -> list[Rect]:
     sizes = _sizes()
-    strip_width, length = sizes["strip"], sizes["length"]
+    strip_width = sizes["strip"]
     rects: list[Rect] = []
 
     # strips
-    nfet = mos_strip(NFET, COLUMN, Y_BL - 0.145, strip_width, NFET_ITEMS, length)
-    pfet = mos_strip(PFET, COLUMN, Y_QP - 0.145, strip_width, PFET_ITEMS, length)
+    nfet = mos_strip(NFET, COLUMN, Y_BL - 0.145, strip_width, NFET_ITEMS,
+                     [sizes["read"], sizes["read"], sizes["inverter"], sizes["loop"]])
+    pfet = mos_strip(PFET, COLUMN, Y_QP - 0.145, strip_width, PFET_ITEMS, [sizes["loop"], sizes["inverter"]])
     rects += nfet.rects + pfet.rects
     y_rwl_gate, y_data, y_pull_down, y_loop_n = nfet.gates
     _, y_ground, y_na_n, y_q_n = nfet.contacts
     y_loop_p, y_pull_up = pfet.gates
     y_q_p, y_na_p, y_power = pfet.contacts
+    half = {y: length / 2 for y, length in zip(nfet.gates + pfet.gates, nfet.lengths + pfet.lengths)}
     strip_low, strip_high = COLUMN - strip_width / 2, COLUMN + strip_width / 2
-    half_gate = length / 2
 
     # spine joining data, pull-down and pull-up gates (net QB on the left)
-    rects.append(Rect("POLY", SPINE - 0.075, y_data - half_gate, SPINE + 0.075, y_pull_up + half_gate))
+    rects.append(Rect("POLY", SPINE - 0.075, y_data - half[y_data], SPINE + 0.075, y_pull_up + half[y_pull_up]))
     for y in (y_data, y_pull_down, y_pull_up):
-        rects.append(Rect("POLY", strip_high, y - half_gate, SPINE, y + half_gate))
+        rects.append(Rect("POLY", strip_high, y - half[y], SPINE, y + half[y]))
 
     # loop gates tied on, read enable to RWL, all contacted outside the strip
     for x, y in ((VPWR_TIE, y_loop_n), (VGND_TIE, y_loop_p), (VPWR_TIE, y_rwl_gate)):
-        rects.append(Rect("POLY", x, y - half_gate, strip_low, y + half_gate))
+        rects.append(Rect("POLY", x, y - half[y], strip_low, y + half[y]))
         rects += poly_contact(x, y)
     npc_half = 0.085 + rule("licon.15")
     for y in (y_loop_n, y_rwl_gate):
@@ -138,9 +141,14 @@ def _left_half() -> list[Rect]:
     rects.append(Rect("PSDM", 0.0, 0.0, TAP_X["ptap"][1] + 0.125, TAP_Y["ptap"][1] + 0.125))
     rects.append(Rect("NSDM", 0.0, TAP_Y["ntap"][0] - 0.125, TAP_X["ntap"][1] + 0.125, HEIGHT))
 
-    # equaliser contacts, left side (Q)
+    # equaliser contacts, left side (Q), reaching down to the crossing
     x_eq = AXIS - 0.215
-    rects.append(Rect("LI", x_eq - 0.085, EQN_Y[0], x_eq + 0.085, EQP_Y[1]))
+    rects.append(Rect("LI", x_eq - 0.085, Y_QB_BAR - 0.085, x_eq + 0.085, EQP_Y[1]))
+    rects.append(Rect("LI", COLUMN - 0.085, Y_LINK - 0.085, x_eq + 0.085, Y_LINK + 0.085))
+
+    # spine contact, with li1 reaching both crossing rows so that either may land on it
+    rects += poly_contact(SPINE, Y_QB_BAR)
+    rects.append(Rect("LI", SPINE - 0.085, Y_QB_BAR - 0.085, SPINE + 0.085, Y_Q_BAR + 0.085))
     return rects
 
 
@@ -156,7 +164,7 @@ def _centre() -> list[Rect]:
     for device, (y0, y1), width in ((NFET, EQN_Y, sizes["eq_n"]), (PFET, EQP_Y, sizes["eq_p"])):
         if abs((y1 - y0) - width) > 1e-9:
             raise ValueError(f"equaliser rows {y0}..{y1} do not hold width {width}")
-        strip = mos_strip(device, (y0 + y1) / 2, start, width, ["c", "g", "c"], sizes["length"], vertical=False)
+        strip = mos_strip(device, (y0 + y1) / 2, start, width, ["c", "g", "c"], sizes["equaliser"], vertical=False)
         rects += strip.rects
     rects.append(Rect("POLY", AXIS - 0.075, Y_EQ, AXIS + 0.075, EQN_Y[0]))
     rects.append(Rect("POLY", AXIS - 0.075, EQP_Y[1], AXIS + 0.075, Y_EQB))
@@ -164,6 +172,16 @@ def _centre() -> list[Rect]:
     rects += poly_contact(AXIS, Y_EQB, li_vertical=False)
     rects += mcon(AXIS, Y_EQ)
     rects += mcon(AXIS, Y_EQB)
+
+    # VGND beside the Q crossing, as RWL lies beside the QB crossing, so that
+    # both nodes carry the same load; fed from the rail by met2 on the centre line
+    # the strip is 0.26 um tall for its via (via.4a) and keeps m1.2 from the Q crossing
+    y_shield = Y_Q_BAR + LINE / 2 + rule("m1.2") + 0.13
+    rects.append(Rect("MET1", SPINE - 0.145, y_shield - 0.13, WIDTH - SPINE + 0.145, y_shield + 0.13))
+    y_ground_via = 0.165   # its met2 pad (m2.5) stays inside the cell
+    rects += via1(AXIS, y_shield, met1_vertical=False)
+    rects += via1(AXIS, y_ground_via, met1_vertical=False)
+    rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, y_ground_via - 0.16, AXIS + BIT_LINE_WIDTH / 2, y_shield + 0.16))
 
     # rails and row lines
     rects.append(Rect("MET1", 0.0, 0.0, WIDTH, RAIL))
@@ -182,11 +200,16 @@ def _centre() -> list[Rect]:
 # crossing of Q and QB
 # ==============================================================================
 def crossing_qb() -> list[Rect]:
-    """QB from its node on the right to the gates of the left column."""
-    rects = poly_contact(SPINE, Y_QB_BAR)
-    for x in (SPINE, AXIS + 0.215, WIDTH - COLUMN):
+    """QB from its equaliser contact on the right to the gates of the left column.
+
+    Both crossings pass over the EQ gate poly on the centre line in the same
+    way, and the quiet RWL line lies below them, so that EQ and EQB falling
+    and rising kick Q and QB alike.
+    """
+    rects = []
+    for x in (SPINE, AXIS + 0.215):
         rects += mcon(x, Y_QB_BAR)
-    rects.append(Rect("MET1", SPINE - 0.145, Y_QB_BAR - LINE / 2, WIDTH - COLUMN + 0.145, Y_QB_BAR + LINE / 2))
+    rects.append(Rect("MET1", SPINE - 0.145, Y_QB_BAR - LINE / 2, AXIS + 0.215 + 0.145, Y_QB_BAR + LINE / 2))
     return rects
 
 

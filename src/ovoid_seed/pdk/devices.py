@@ -34,6 +34,7 @@ class Strip:
     rects:    list[Rect]              = field(default_factory=list)
     contacts: list[float]             = field(default_factory=list)   # contact centres along the strip
     gates:    list[float]             = field(default_factory=list)   # gate centres along the strip
+    lengths:  list[float]             = field(default_factory=list)   # gate lengths
     diff:     tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
 
 
@@ -46,41 +47,49 @@ def check_width(width: float, device: str) -> float:
 
 
 def mos_strip(device: str, centre: float, start: float, width: float, items: list[str],
-              length: float = 0.15, vertical: bool = True, well: bool = False) -> Strip:
+              length: float | list[float] = 0.15, vertical: bool = True, well: bool = False) -> Strip:
     """A strip of one device flavour.
 
     items run from start along the strip: "c" a contacted source or drain,
     "g" a gate and "p" a plain region between two gates. A vertical strip
     runs in y at x = centre with horizontal gates; otherwise it runs in x.
+    length is one gate length for all gates or a list with one per gate.
     well draws the pfet's own nwell and hvtp; a leaf that shares them
     between devices draws them itself.
     """
     if device not in (NFET, PFET):
         raise DeviceError(f"device {device!r} is not drawn here; use {NFET} or {PFET}")
     width = check_width(width, device)
-    length = on_grid(length, f"{device} length")
-    if length < rule("poly.1a") - 1e-9:
-        raise DeviceError(f"{device} length {length:.3f} um is below {rule('poly.1a')} um (poly.1a)")
     if not items or items[0] != "c" or items[-1] != "c":
         raise DeviceError(f"strip {items} must begin and end with a contacted region")
+    gate_count = items.count("g")
+    lengths = [length] * gate_count if isinstance(length, (int, float)) else list(length)
+    if len(lengths) != gate_count:
+        raise DeviceError(f"strip {items} has {gate_count} gates but {len(lengths)} lengths")
+    for k, value in enumerate(lengths):
+        lengths[k] = on_grid(value, f"{device} length")
+        if lengths[k] < rule("poly.1a") - 1e-9:
+            raise DeviceError(f"{device} length {lengths[k]:.3f} um is below {rule('poly.1a')} um (poly.1a)")
 
     strip = Strip()
-    along = on_grid(start, "strip start") + END_SD
-    position = along
-    previous = None
+    position = on_grid(start, "strip start") + END_SD
+    previous, last_length = None, 0.0
     for item in items:
         if item == "c":
             if previous == "g":
-                position += length / 2 + CONTACT_SD
+                position += last_length / 2 + CONTACT_SD
             strip.contacts.append(round(position, 6))
         elif item == "g":
+            this_length = lengths[len(strip.gates)]
             if previous == "c":
-                position += CONTACT_SD + length / 2
+                position += CONTACT_SD + this_length / 2
             elif previous == "p":
-                position += PLAIN_SD + length
+                position += last_length / 2 + PLAIN_SD + this_length / 2
             else:
                 raise DeviceError(f"strip {items}: a gate must follow a region")
             strip.gates.append(round(position, 6))
+            strip.lengths.append(this_length)
+            last_length = this_length
         elif item == "p":
             if previous != "g":
                 raise DeviceError(f"strip {items}: a plain region must follow a gate")
@@ -101,8 +110,8 @@ def mos_strip(device: str, centre: float, start: float, width: float, items: lis
 
     # gates, least end caps
     cap = rule("poly.8")
-    for gate in strip.gates:
-        strip.rects.append(rect("POLY", low - cap, gate - length / 2, high + cap, gate + length / 2))
+    for gate, gate_length in zip(strip.gates, strip.lengths):
+        strip.rects.append(rect("POLY", low - cap, gate - gate_length / 2, high + cap, gate + gate_length / 2))
 
     # contacts, as many licons across the width as fit
     pitch = LICON + rule("licon.2")

@@ -110,16 +110,30 @@ FLAVOURS = {
 # ------------------------------------------------------------------ bit cell sizes
 # (device group, nfet width, pfet width, length, reason)
 BIT_SIZES = {
-    "inverter":  (0.42, 0.42, 0.15, "least size, so that mismatch sets the decision"),
+    "inverter":  (0.42, 0.42, 0.30,
+                  "least width and twice the least length. During EQ each inverter sits near its trip "
+                  "point and feeds its node through a loop gate that is barely on at ss_n40C_1v60; at "
+                  "0.15 um the inverter's mismatch current saturates that gate, its output drifts for "
+                  "tens of ns and the cell keeps its previous value (two_start missed 1 of 32 samples at "
+                  "8 ns of EQ on the extracted cell). At 0.30 um the loop gate holds the output and the "
+                  "crowbar current during EQ halves (EQ power 6.6 uW against 12.3 uW at tt_025C_1v80, "
+                  "schematic), which pays for a longer EVAL width within the energy budget"),
     "loop":      (0.42, 0.42, 0.15, "least size, loop gates tied on"),
     "read":      (0.42, None, 0.15, "least size, two in series per node"),
-    "equaliser": (0.84, 0.84, 0.15,
-                  "twice the least width, so that the equaliser wins over the loop at every corner. "
-                  "The study equaliser (report doc/reports/equaliser.txt, schematic, no mismatch) holds Q "
-                  "at 1 or 0 and measures v(Q) - v(QB) as EQ falls. At ss_n40C_1v60 after 4 ns of EQ it "
-                  "leaves 0.048 mV with an nfet of 0.84 um against 6.2 mV with 0.42 um, and at "
-                  "ss_100C_1v60 0.000 mV against 1.3 mV. The difference decays with EQ time at every "
-                  "corner and width, so the equalised state is unique. The pfet is hardly on at "
-                  "ss_n40C_1v60 (Q near 0.71 V) and is sized as the nfet. The two_start bench over "
-                  "mismatch samples holds the choice"),
+    "equaliser": (0.80, 0.60, 0.15,
+                  "nfet near twice the least width, so that the equaliser wins over the loop at every "
+                  "corner. The study equaliser (report doc/reports/equaliser.txt, schematic, no mismatch) "
+                  "holds Q at 1 or 0 and measures v(Q) - v(QB) as EQ falls. At ss_n40C_1v60 after 2 ns of "
+                  "EQ it leaves 0.016 mV with the 0.80 um nfet against 0.513 mV with 0.42 um, and after "
+                  "4 ns 0.005 mV against 0.029 mV; at the other corners it is at the level of the "
+                  "simulator's accuracy (a few uV). The equalised state is thus unique. The pfet is hardly "
+                  "on near 0.7 V at ss_n40C_1v60 and adds conductance at the fast corners only. The widths "
+                  "are what the centre column holds between the crossing and the EQB contact"),
 }
+
+# ------------------------------------------------------------------ evaluation timing
+EVAL_WIDTH_NS = Rule("ovoid", 6.0,
+                     "the least EVAL width, in 1 ns steps, at which two_start holds for all 32 mismatch "
+                     "samples at ss_n40C_1v60 and ss_100C_1v60 on the extracted cell (5 ns fails one sample "
+                     "at ss_n40C_1v60). At tt_025C_1v80 it costs 6.6 fJ a ns of crowbar energy, and the "
+                     "evaluation takes about 65 fJ")

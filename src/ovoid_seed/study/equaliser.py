@@ -21,7 +21,7 @@ from ovoid_seed.study.ngspice import Corner, corner, measure, model_library, run
 
 SCHEMATIC = Path(__file__).parents[3] / "cells" / "ovoid_bit_tg.spice"
 CORNERS   = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60")
-WIDTHS    = (0.42, 0.84, 1.26)
+WIDTHS    = (0.42, 0.80, 1.26)
 EQ_NS     = (2.0, 4.0)
 
 

@@ -16,6 +16,10 @@ _CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+# one thread a run; the kit's models are read in ngspice's HSPICE-compatible mode
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, or a figure it should print is missing or garbled."""
 
@@ -47,11 +51,43 @@ def model_library() -> Path:
     return path
 
 
+# the parts of a .lib section that FETs need: switches, parameters and FET models
+_FET_FILES = re.compile(r"continuous/(parameters_(fet|res|cap)_\w+|models_global|models_fet)\.spice$")
+
+
+def fet_models(process: str, mismatch: bool) -> str:
+    """The FET part of a section of the kit's combined library, as .param and .include lines.
+
+    The section (tt, or tt_mm with mismatch) is read from sky130.lib.spice, and
+    its switches and the includes of FET parameters and models are kept. The
+    bipolar, diode, resistor, capacitor and legacy includes are left out: the
+    cells here hold FETs and capacitors only, and loading them takes seconds a
+    run, which a Monte Carlo session pays at every draw.
+    """
+    library = model_library()
+    section = process + ("_mm" if mismatch else "")
+    text = library.read_text()
+    block = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$", text, re.M | re.S)
+    if not block:
+        raise SimulationError(f"{library} has no section {section}")
+    kept = []
+    for line in block.group(1).splitlines():
+        if line.lower().startswith(".param"):
+            kept.append(line)
+        elif line.lower().startswith(".include"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            if _FET_FILES.search(name):
+                kept.append(f".include {library.parent / name}")
+    if not any("models_fet" in line for line in kept):
+        raise SimulationError(f"section {section} of {library} includes no FET models")
+    return "\n".join(kept) + "\n"
+
+
 def run(deck: str, folder: Path, limit_steps: int = 2_000_000) -> str:
     """Runs a deck in batch mode in its own folder and returns what ngspice printed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)

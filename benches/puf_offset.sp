@@ -1,0 +1,70 @@
+* puf_offset : offset at the input of inverter B that flips ovoid_bit_tg
+
+* The source Voffset {offset} lies in series with the gates of inverter B inside the cell.
+* The bench command (python -m ovoid_seed.study.offset_bench) puts it into the extracted
+* netlist and prepends that netlist and the models to this deck.
+
+* ---------------------------------------------------------------- timing (s)
+.param offset  = 0
+.param t_eq    = 6n
+.param t_rise  = 1n
+.param t_edge  = 50p
+.param t_fall  = {t_rise + t_edge + t_eq}
+.param t_end   = {t_fall + 25n}
+
+* ---------------------------------------------------------------- supplies and drivers
+Vvpwr VPWR 0 {vdd}
+Vvgnd VGND 0 0
+Vbl   BL   0 {vdd}
+Vblb  BLB  0 {vdd}
+Vrwl  RWL  0 0
+Veq   EQ   0 PWL(0 0 {t_rise} 0 {t_rise + t_edge} {vdd} {t_fall} {vdd} {t_fall + t_edge} 0)
+Veqb  EQB  0 PWL(0 {vdd} {t_rise} {vdd} {t_rise + t_edge} 0 {t_fall} 0 {t_fall + t_edge} {vdd})
+
+Xdut EQ EQB RWL BL BLB VPWR VGND ovoid_bit_tg
+
+.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+.tran 10p {t_end}
+
+* ---------------------------------------------------------------- bisection
+* A positive offset favours Q = 1. The bracket of +-200 mV must hold the flip, and
+* 22 steps narrow it to 0.1 uV. The decision is the sign of Q - QB at the end.
+.control
+set noaskquit
+set low = -0.2
+set high = 0.2
+alterparam offset = $low
+reset
+run
+let d = v(xdut.q) - v(xdut.qb)
+if d[length(d) - 1] gt 0
+  echo "offset_mv = unbracketed"
+end
+destroy all
+alterparam offset = $high
+reset
+run
+let d = v(xdut.q) - v(xdut.qb)
+if d[length(d) - 1] lt 0
+  echo "offset_mv = unbracketed"
+end
+destroy all
+repeat 22
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam offset = $middle
+  reset
+  run
+  let d = v(xdut.q) - v(xdut.qb)
+  if d[length(d) - 1] gt 0
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy all
+end
+let found = 1000 * ($low + $high) / 2
+echo "offset_mv = $&found"
+.endc
+
+.end

@@ -23,9 +23,23 @@ The table below lists the cells drawn so far. Each has a hand-written schematic 
 |---|---|---|---|
 | ovoid_bit_tg | transmission-gate bit cell, ports EQ EQB RWL BL BLB VPWR VGND | 5.52 x 5.10 | 14 |
 
-The bit cell holds two inverters, each driving its node through a transmission gate whose gates are tied on, an equaliser between Q and QB, and one read stack per node (Q drives BLB, QB drives BL). Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8, each at least 0.42 um wide. The layout is mirror-symmetric about its vertical centre line except for the crossing of the two cross-coupling wires. That crossing is drawn as one group for QB and, for Q, the same group mirrored and moved up by one met1 track. Device sizes and their reasons are in the rule table, `src/ovoid_seed/pdk/rules.py`.
+The bit cell holds two inverters, each driving its node through a transmission gate whose gates are tied on, an equaliser between Q and QB, and one read stack per node (Q drives BLB, QB drives BL). Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8, each at least 0.42 um wide. The inverters are drawn at twice the least length, and the equaliser nfet at 0.80 um. Device sizes, the EVAL width and their reasons are in the rule table, `src/ovoid_seed/pdk/rules.py`.
 
-## 3. Repository
+The layout is mirror-symmetric about its vertical centre line except for the crossing of the two cross-coupling wires. That crossing is a met1 bar with its contacts for QB and, for Q, the same bar mirrored and moved up by one met1 track. Both bars pass over the EQ gate on the centre line alike, the quiet RWL line lies below one and a VGND strip above the other, so that EQ and EQB edges and the node loads stay balanced.
+
+## 3. Evaluation
+
+A bit is evaluated by holding EQ high (EQB low) for the EVAL width of 6 ns and then releasing it. The benches below run on the netlist that `signoff extract` writes, at every corner of `signoff/ovoid_cells.toml`.
+
+| bench | figures |
+|---|---|
+| benches/puf_eval.sp | bit, final difference, resolve time (EQ falling to \|Q - QB\| above 80 % of VPWR), supply energy per evaluation, EQ power |
+| benches/two_start.sp | agree: 1 when evaluations from Q = 1 and from Q = 0 resolve to the same bit |
+| benches/puf_offset.sp | offset at the input of inverter B that flips the decision, with no mismatch, by a 22-step bisection |
+
+The study `python -m ovoid_seed.study.evaluation` fits the regeneration time constant, states t_res as the 99.9 % quantile, forms the bias (the nominal flip offset over the sigma of the flip offsets across mismatch samples, bound 0.1) and prints the EQ power per bit at each corner. CI runs it with 64 samples; `make study` runs 256 and rewrites the reports under `doc/reports/`, together with the equaliser sizing study.
+
+## 4. Repository
 
 The repository is laid out as follows.
 
@@ -34,15 +48,16 @@ The repository is laid out as follows.
 | src/ovoid_seed/pdk/ | layer map read from the kit, cross-sections, rule table, device, contact and via generators |
 | src/ovoid_seed/leaves/ | leaf generators and the mirror check |
 | src/ovoid_seed/views/ | LEF writer |
-| src/ovoid_seed/study/ | ngspice runner and the equaliser sizing study |
+| src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study and the puf_offset bench command |
 | cells/ | hand-written leaf schematics |
+| benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | views/ | committed LEF of the leaves |
 | doc/ | design review table and study reports |
 | tests/ | unit tests, with own inputs in tests/cases/ |
 
-`make study` reruns the equaliser sizing study and rewrites `doc/reports/equaliser.txt`. `make commit-views` copies freshly built views over the committed ones.
+`make commit-views` copies freshly built views over the committed ones.
 
-## 4. What CI runs
+## 5. What CI runs
 
-CI (`.ci/run`) installs the system packages and the Python environment, builds the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
+CI (`.ci/run`) installs the system packages and the Python environment, builds the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole and the evaluation study at 64 samples. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
