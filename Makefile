@@ -6,7 +6,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV          := .venv
 PYTHON        := $(VENV)/bin/python
 CONFIGS       := signoff/ovoid_cells.toml
-LEAVES        := ovoid_bit_tg
+LEAVES        := ovoid_bit_tg ovoid_dff_tg ovoid_dff_tg_stack
 
 # stage timer: prints the wall time of one recipe line
 define timed

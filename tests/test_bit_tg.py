@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ovoid_seed.cli import all_rects, build, main
+from ovoid_seed.cli import build, main
 from ovoid_seed.leaves import LEAVES, bit_tg
 from ovoid_seed.leaves.symmetry import SymmetryInputError, mirror_differences
 from ovoid_seed.pdk.draw import component
@@ -89,7 +89,7 @@ def test_missing_cell_fails(built):
 
 # ------------------------------------------------------------------ frame and views
 def test_cell_fills_its_pitch_exactly():
-    rects = all_rects(LEAVES[bit_tg.NAME])
+    rects = LEAVES[bit_tg.NAME].rects()
     assert min(r.x0 for r in rects) == 0.0 and max(r.x1 for r in rects) == bit_tg.WIDTH
     assert min(r.y0 for r in rects) == 0.0 and max(r.y1 for r in rects) == bit_tg.HEIGHT
 

@@ -14,11 +14,6 @@ from ovoid_seed.pdk.draw import component
 from ovoid_seed.views.lef import write_lef
 
 
-def all_rects(leaf: Leaf) -> list:
-    groups = leaf.module.shapes()
-    return [rect for group in groups.values() for rect in group]
-
-
 def build(out: Path, names: list[str]) -> list[Path]:
     """GDS and LEF of the named leaves under out/gds and out/lef."""
     unknown = [name for name in names if name not in LEAVES]
@@ -29,13 +24,12 @@ def build(out: Path, names: list[str]) -> list[Path]:
     written = []
     for name in names:
         leaf = LEAVES[name]
-        rects = all_rects(leaf)
-        cell = component(name, rects, leaf.module.ports())
+        rects = leaf.rects()
+        cell = component(name, rects, leaf.ports())
         gds = out / "gds" / f"{name}.gds"
         cell.write_gds(gds)
         lef = out / "lef" / f"{name}.lef"
-        lef.write_text(write_lef(name, leaf.module.WIDTH, leaf.module.HEIGHT, rects,
-                                 leaf.module.ports(), leaf.directions))
+        lef.write_text(write_lef(name, leaf.width, leaf.height(), rects, leaf.ports(), leaf.directions))
         written += [gds, lef]
     return written
 

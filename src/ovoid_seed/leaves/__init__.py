@@ -5,22 +5,36 @@
 
 from __future__ import annotations
 
+from collections.abc import Callable
 from dataclasses import dataclass
-from types import ModuleType
 
-from ovoid_seed.leaves import bit_tg
+from ovoid_seed.leaves import bit_tg, dff_tg
+from ovoid_seed.pdk.geometry import Rect
 
 
 @dataclass(frozen=True)
 class Leaf:
-    module:     ModuleType
-    directions: dict[str, str]   # signal pins; VPWR and VGND are supplies
+    name:       str
+    width:      float
+    height:     Callable[[], float]
+    rects:      Callable[[], list[Rect]]
+    ports:      Callable[[], list[tuple[str, str, Rect]]]
+    directions: dict[str, str]   # signal pins; supplies and wells are named in the LEF writer
 
-    @property
-    def name(self) -> str:
-        return self.module.NAME
+
+def _bit_rects() -> list[Rect]:
+    return [rect for group in bit_tg.shapes().values() for rect in group]
 
 
-LEAVES = {
-    bit_tg.NAME: Leaf(bit_tg, {"EQ": "INPUT", "EQB": "INPUT", "RWL": "INPUT", "BL": "OUTPUT", "BLB": "OUTPUT"}),
-}
+def _register(stacked: bool) -> Leaf:
+    return Leaf(dff_tg.NAMES[stacked], dff_tg.WIDTH, lambda: dff_tg.build(stacked)[2],
+                lambda: list(dff_tg.build(stacked)[0]), lambda: list(dff_tg.build(stacked)[1]),
+                {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT"})
+
+
+LEAVES = {leaf.name: leaf for leaf in (
+    Leaf(bit_tg.NAME, bit_tg.WIDTH, lambda: bit_tg.HEIGHT, _bit_rects, bit_tg.ports,
+         {"EQ": "INPUT", "EQB": "INPUT", "RWL": "INPUT", "BL": "OUTPUT", "BLB": "OUTPUT"}),
+    _register(False),
+    _register(True),
+)}

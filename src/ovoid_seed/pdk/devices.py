@@ -47,13 +47,15 @@ def check_width(width: float, device: str) -> float:
 
 
 def mos_strip(device: str, centre: float, start: float, width: float, items: list[str],
-              length: float | list[float] = 0.15, vertical: bool = True, well: bool = False) -> Strip:
+              length: float | list[float] = 0.15, vertical: bool = True, well: bool = False,
+              spread: float = 0.0) -> Strip:
     """A strip of one device flavour.
 
     items run from start along the strip: "c" a contacted source or drain,
     "g" a gate and "p" a plain region between two gates. A vertical strip
     runs in y at x = centre with horizontal gates; otherwise it runs in x.
     length is one gate length for all gates or a list with one per gate.
+    spread lengthens every contacted region that lies between two gates.
     well draws the pfet's own nwell and hvtp; a leaf that shares them
     between devices draws them itself.
     """
@@ -77,12 +79,13 @@ def mos_strip(device: str, centre: float, start: float, width: float, items: lis
     for item in items:
         if item == "c":
             if previous == "g":
-                position += last_length / 2 + CONTACT_SD
+                inner = 0 < len(strip.gates) < gate_count
+                position += last_length / 2 + CONTACT_SD + (spread / 2 if inner else 0.0)
             strip.contacts.append(round(position, 6))
         elif item == "g":
             this_length = lengths[len(strip.gates)]
             if previous == "c":
-                position += CONTACT_SD + this_length / 2
+                position += CONTACT_SD + this_length / 2 + (spread / 2 if strip.gates else 0.0)
             elif previous == "p":
                 position += last_length / 2 + PLAIN_SD + this_length / 2
             else:

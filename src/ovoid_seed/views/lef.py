@@ -10,7 +10,7 @@ from collections.abc import Iterable
 from ovoid_seed.pdk.geometry import Rect
 
 LEF_LAYER = {"LI": "li1", "MET1": "met1", "MET2": "met2"}
-DIRECTION = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND")}
+DIRECTION = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"), "VPB": ("INOUT", "POWER")}
 
 
 def _rect(rect: Rect) -> str:

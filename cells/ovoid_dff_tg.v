@@ -1,0 +1,17 @@
+// ============================================================================
+// ovoid_dff_tg.v : functional model of a read register leaf
+// ============================================================================
+// Rising-edge D flip-flop. Delays and timing checks come with the Liberty.
+
+module ovoid_dff_tg (CLK, D, Q, VPWR, VGND, VPB);
+    input  CLK;
+    input  D;
+    output Q;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+
+    reg state;
+    always @(posedge CLK) state <= D;
+    assign Q = state;
+endmodule

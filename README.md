@@ -22,10 +22,14 @@ The table below lists the cells drawn so far. Each has a hand-written schematic 
 | cell | function | size (um) | devices |
 |---|---|---|---|
 | ovoid_bit_tg | transmission-gate bit cell, ports EQ EQB RWL BL BLB VPWR VGND | 5.52 x 5.10 | 14 |
+| ovoid_dff_tg | read register: transmission-gate master-slave D flip-flop, rising edge, ports CLK D Q VPWR VGND VPB | 5.52 x 10.24 | 20 |
+| ovoid_dff_tg_stack | the same register with forced stacking: each footer as two nfets of half width in series | 5.52 x 10.92 | 26 |
 
 The bit cell holds two inverters, each driving its node through a transmission gate whose gates are tied on, an equaliser between Q and QB, and one read stack per node (Q drives BLB, QB drives BL). Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8, each at least 0.42 um wide. The inverters are drawn at twice the least length, and the equaliser nfet at 0.80 um. Device sizes, the EVAL width and their reasons are in the rule table, `src/ovoid_seed/pdk/rules.py`.
 
-The layout is mirror-symmetric about its vertical centre line except for the crossing of the two cross-coupling wires. That crossing is a met1 bar with its contacts for QB and, for Q, the same bar mirrored and moved up by one met1 track. Both bars pass over the EQ gate on the centre line alike, the quiet RWL line lies below one and a VGND strip above the other, so that EQ and EQB edges and the node loads stay balanced.
+The read register follows the transmission-gate flip-flop of the reference paper (Leakage Power Reduction and Analysis of CMOS Sequential Circuits, section 3): an input gate, a master latch, a master-to-slave gate and a slave latch, with two clock inverters. Footers (the nfets with their source on VGND) are 0.84 um wide in the plain variant and two 0.42 um nfets in series in the stacked one; every other nfet and pfet is the same in both. The pfet wells are on VPB, apart from the supply VPWR, so that the wells can stay on VPWR while the register supply drops in standby. Each leaf has a functional Verilog model in `cells/`.
+
+The bit cell layout is mirror-symmetric about its vertical centre line except for the crossing of the two cross-coupling wires. That crossing is a met1 bar with its contacts for QB and, for Q, the same bar mirrored and moved up by one met1 track. Both bars pass over the EQ gate on the centre line alike, the quiet RWL line lies below one and a VGND strip above the other, so that EQ and EQB edges and the node loads stay balanced.
 
 ## 3. Evaluation
 
