@@ -14,7 +14,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all env views test unit signoff pending commit-views study study-ci clean
+.PHONY: all env views test unit signoff pending commit-views compare study study-ci clean
 
 all: views
 
@@ -28,13 +28,24 @@ $(VENV)/installed: pyproject.toml
 env: $(VENV)/installed
 
 # ------------------------------------------------------------------ views
+# GDS and LEF of every leaf, their netlists from signoff extract, and the register
+# Liberty at every corner with the leaf Verilog, from the project's own ngspice runs
 views: $(VENV)/installed
 	$(PYTHON) -m ovoid_seed.cli build --out build $(LEAVES)
+	signoff extract signoff/ovoid_cells.toml $(LEAVES)
+	$(PYTHON) -m ovoid_seed.characterise
 
 # the committed views under views/ are refreshed from build/ only on request
 commit-views: views
-	mkdir -p views/lef
+	mkdir -p views/lef views/lib views/verilog
 	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
+
+# the registers beside sky130_fd_sc_hd__dfxtp_1, rewritten into doc/register_vs_kit.md
+compare: views
+	signoff extract signoff/ovoid_cells.toml sky130_fd_sc_hd__dfxtp_1
+	$(PYTHON) -m ovoid_seed.characterise.compare
 
 # ------------------------------------------------------------------ tests
 unit: $(VENV)/installed
@@ -58,19 +69,13 @@ test: views
 	@$(MAKE) --no-print-directory pending
 
 # ------------------------------------------------------------------ studies
-EXTRACTED := build/extracted/ovoid_bit_tg.spice
-.PHONY: $(EXTRACTED)
-
-$(EXTRACTED): views
-	signoff extract signoff/ovoid_cells.toml ovoid_bit_tg
-
 # CI counts: 64 mismatch samples; the bias bound of 0.1 sigma is held here
-study-ci: $(EXTRACTED)
+study-ci: views
 	mkdir -p build/study
 	$(PYTHON) -m ovoid_seed.study.evaluation --samples 64 --require-bias > build/study/evaluation.txt; \
 	    status=$$?; cat build/study/evaluation.txt; exit $$status
 
-study: $(EXTRACTED)
+study: views
 	mkdir -p doc/reports build/study
 	$(PYTHON) -m ovoid_seed.study.equaliser > build/study/equaliser.txt
 	$(PYTHON) -m ovoid_seed.study.evaluation --samples 256 --require-bias > build/study/evaluation.txt

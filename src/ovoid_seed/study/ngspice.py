@@ -51,18 +51,20 @@ def model_library() -> Path:
     return path
 
 
-# the parts of a .lib section that FETs need: switches, parameters and FET models
-_FET_FILES = re.compile(r"continuous/(parameters_(fet|res|cap)_\w+|models_global|models_fet)\.spice$")
+# the parts of a .lib section that FETs need: switches, parameters, FET models and the
+# discrete corner models (special_nfet_01v8 of the kit's standard cells)
+_FET_FILES = re.compile(r"(continuous/(parameters_(fet|res|cap)_\w+|models_global|models_fet)|corners/\w+)\.spice$")
 
 
 def fet_models(process: str, mismatch: bool) -> str:
     """The FET part of a section of the kit's combined library, as .param and .include lines.
 
     The section (tt, or tt_mm with mismatch) is read from sky130.lib.spice, and
-    its switches and the includes of FET parameters and models are kept. The
-    bipolar, diode, resistor, capacitor and legacy includes are left out: the
-    cells here hold FETs and capacitors only, and loading them takes seconds a
-    run, which a Monte Carlo session pays at every draw.
+    its switches and the includes of FET parameters, FET models and discrete
+    corner FETs are kept. The bipolar, diode, resistor, capacitor and special
+    cell includes are left out: the cells here hold FETs and capacitors only,
+    and loading them takes seconds a run, which a Monte Carlo session pays at
+    every draw.
     """
     library = model_library()
     section = process + ("_mm" if mismatch else "")
