@@ -61,8 +61,8 @@ The findings below come from the design review of the architecture. The fixes ar
    * - R7
      - Leakage figures read ngspice's default gmin instead of the devices.
      - medium
-     - gmin of 1e-15 in the [spice] options of ovoid_cells and in the equaliser study deck; every leakage, stack and retention deck sets it, with the tenfold check.
-     - stack bench at tt at two gmin values, and a hand calculation of X from the subthreshold slope. Part: standby study (work order step 4).
+     - gmin of 1e-15 in the [spice] options of ovoid_cells, in the equaliser and evaluation studies and in every characterisation run. The characteriser measures each of the eight leakage states of both registers again at a tenfold lower gmin and marks a state floor-limited in the Liberty where it moves by 5 % or more; none was marked in the run of python -m ovoid_seed.characterise at the three corners. Leakage states are held for 20 ms, so that nodes between stacked footers settle.
+     - arcs check of signoff ovoid_cells, which compares three leakage states of each register at every corner with its own ngspice runs: met. The stack bench at two gmin values and the hand calculation of X belong to the standby study (work order step 4).
      - open
    * - R8
      - The standby budget of half cannot be met at ff_n40C_1v95, where GIDL carries almost all of the register's leakage.
@@ -161,4 +161,16 @@ The findings below were made while drawing the parts.
      - high
      - Both crossings now pass over the EQ gate poly on the centre line alike, and the nodes meet the equaliser through li1 that is mirror-symmetric. The quiet RWL line lies below the QB bar and a VGND strip (fed by met2 on the centre line) above the Q bar, so both nodes carry the same load (Q 2004 aF, QB 1995 aF extracted).
      - uniformity spec row (0.50 at tt_025C_1v80 over 64 samples) and the bias of the study evaluation, held at most 0.1 of the offset sigma by make study-ci (--require-bias); puf_offset gives -0.113 mV at tt_025C_1v80 in signoff sim and in the study, against a sigma of about 14 mV.
+     - closed
+   * - P5
+     - The first characterisation of ovoid_dff_tg_stack gave leakage of up to 5.6 nW where signoff's own runs gave 16 pW: the states were read 18 ns after they were set, while the nodes between stacked footers still discharged.
+     - medium
+     - Each state is held for 20 ms and the supply current averaged over its last 2 ms.
+     - arcs check of signoff ovoid_cells (leakage items of ovoid_dff_tg_stack at every corner): met.
+     - closed
+   * - P6
+     - The least CLK low pulse of ovoid_dff_tg at ss_n40C_1v60 was searched loading a 1 only; loading a 0 needs 320 ps, more than the 305 ps written.
+     - medium
+     - Each pulse width is searched loading a 1 and loading a 0, and the greater is written.
+     - arcs check of signoff ovoid_cells (pulse items at every corner): met.
      - closed

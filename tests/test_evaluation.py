@@ -2,7 +2,6 @@
 # test_evaluation.py : evaluation study figures and their cross-checks
 # ==============================================================================
 import math
-import subprocess
 from pathlib import Path
 
 import pytest

@@ -9,7 +9,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ovoid_seed.leaves import LEAVES, Leaf
+from ovoid_seed.leaves import LEAVES
 from ovoid_seed.pdk.draw import component
 from ovoid_seed.views.lef import write_lef
 

@@ -6,7 +6,6 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -15,6 +14,7 @@ from ovoid_seed.characterise.bench import ClockedCell
 from ovoid_seed.characterise.register import Grid, characterise, worst_leakage
 from ovoid_seed.leaves import LEAVES
 from ovoid_seed.study.evaluation import corners_of
+from ovoid_seed.study.ngspice import cores
 from ovoid_seed.views.liberty import library
 from ovoid_seed.views.verilog import with_specify
 
@@ -28,7 +28,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--limits", type=Path, default=Path("signoff/ovoid_cells.limits.toml"))
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--out", type=Path, default=Path("build"))
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=cores())
     parser.add_argument("cells", nargs="*", default=list(REGISTERS))
     arguments = parser.parse_args(argv)
 

@@ -63,7 +63,7 @@ class Waveform:
 
 
 def header(where: Corner, gmin: float = 1e-15) -> str:
-    return f"* characterisation at {where.name}\n{fet_models(where.process, False)}.temp {where.temp}\n" \
+    return f"* characterisation at {where.name}\n{fet_models(where.process, False, discrete=True)}.temp {where.temp}\n" \
            f".option gmin={gmin:g}\n.param vdd={where.vdd}\n"
 
 

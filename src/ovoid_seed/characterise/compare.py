@@ -21,6 +21,7 @@ from ovoid_seed.characterise.kit_liberty import cell_text, interpolate, parse
 from ovoid_seed.characterise.register import CONSTRAINT_SLEW, Grid, Register, characterise
 from ovoid_seed.leaves import LEAVES
 from ovoid_seed.study.evaluation import corners_of
+from ovoid_seed.study.ngspice import cores
 
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 OURS = ("ovoid_dff_tg", "ovoid_dff_tg_stack")
@@ -90,7 +91,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--out", type=Path, default=Path("build/compare"))
     parser.add_argument("--report", type=Path, default=Path("doc/register_vs_kit.md"))
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=cores())
     arguments = parser.parse_args(argv)
     grid = Grid()
     slew, load = grid.slews[POINT[0]], grid.loads[POINT[1]]

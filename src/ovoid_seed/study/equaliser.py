@@ -11,13 +11,12 @@ loop that outruns the equaliser keeps the starting value instead.
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ovoid_seed.study.ngspice import Corner, corner, measure, model_library, run
+from ovoid_seed.study.ngspice import Corner, corner, cores, measure, model_library, run
 
 SCHEMATIC = Path(__file__).parents[3] / "cells" / "ovoid_bit_tg.spice"
 CORNERS   = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60")
@@ -60,7 +59,7 @@ def residual(where: Corner, nfet_width: float, q_start: int, eq_ns: float, folde
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build/study/equaliser"))
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=cores())
     arguments = parser.parse_args(argv)
 
     # one run folder a worker, one thread a run

@@ -18,7 +18,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
@@ -26,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovoid_seed.study.ngspice import Corner, SimulationError, corner, fet_models, measure, run
+from ovoid_seed.study.ngspice import Corner, SimulationError, corner, cores, fet_models, measure, run
 
 # ------------------------------------------------------------------ study settings
 T_SIGN_NS    = 25.0            # time after release at which the decision is read
@@ -356,7 +355,7 @@ def main(argv: list[str] | None = None) -> int:
     corners = corners_of(arguments.limits)
 
     # one ngspice session per corner and kind, one thread each
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), cores()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda where: run_corner(where, netlist, arguments.samples, arguments.out), corners))
     lines, misses = report(results, arguments.samples)

@@ -41,6 +41,14 @@ def corner(name: str) -> Corner:
     return Corner(name, process, -float(temp) if minus else float(temp), float(f"{volts}.{millivolts}"))
 
 
+def cores() -> int:
+    """Cores this process may run on, which a CI runner may hold below the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def model_library() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -51,20 +59,21 @@ def model_library() -> Path:
     return path
 
 
-# the parts of a .lib section that FETs need: switches, parameters, FET models and the
-# discrete corner models (special_nfet_01v8 of the kit's standard cells)
-_FET_FILES = re.compile(r"(continuous/(parameters_(fet|res|cap)_\w+|models_global|models_fet)|corners/\w+)\.spice$")
+# the parts of a .lib section that FETs need: switches, parameters and FET models, and
+# the discrete corner models that hold special_nfet_01v8 of the kit's standard cells
+_FET_FILES = re.compile(r"continuous/(parameters_(fet|res|cap)_\w+|models_global|models_fet)\.spice$")
+_DISCRETE_FILES = re.compile(r"corners/\w+\.spice$")
 
 
-def fet_models(process: str, mismatch: bool) -> str:
+def fet_models(process: str, mismatch: bool, discrete: bool = False) -> str:
     """The FET part of a section of the kit's combined library, as .param and .include lines.
 
     The section (tt, or tt_mm with mismatch) is read from sky130.lib.spice, and
-    its switches and the includes of FET parameters, FET models and discrete
-    corner FETs are kept. The bipolar, diode, resistor, capacitor and special
+    its switches and the includes of FET parameters and FET models are kept. The bipolar, diode, resistor, capacitor and special
     cell includes are left out: the cells here hold FETs and capacitors only,
     and loading them takes seconds a run, which a Monte Carlo session pays at
-    every draw.
+    every draw. The discrete corner models come only with discrete, since they
+    slow every draw of a Monte Carlo session too.
     """
     library = model_library()
     section = process + ("_mm" if mismatch else "")
@@ -78,7 +87,7 @@ def fet_models(process: str, mismatch: bool) -> str:
             kept.append(line)
         elif line.lower().startswith(".include"):
             name = line.split(None, 1)[1].strip().strip("'\"")
-            if _FET_FILES.search(name):
+            if _FET_FILES.search(name) or (discrete and _DISCRETE_FILES.search(name)):
                 kept.append(f".include {library.parent / name}")
     if not any("models_fet" in line for line in kept):
         raise SimulationError(f"section {section} of {library} includes no FET models")

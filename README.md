@@ -43,7 +43,21 @@ A bit is evaluated by holding EQ high (EQB low) for the EVAL width of 6 ns and t
 
 The study `python -m ovoid_seed.study.evaluation` fits the regeneration time constant, states t_res as the 99.9 % quantile, forms the bias (the nominal flip offset over the sigma of the flip offsets across mismatch samples, bound 0.1) and prints the EQ power per bit at each corner. CI runs it with 64 samples; `make study` runs 256 and rewrites the reports under `doc/reports/`, together with the equaliser sizing study.
 
-## 4. Repository
+## 4. Register views
+
+The register leaves get Liberty from the project's own ngspice runs, by `python -m ovoid_seed.characterise`, on the netlists that `signoff extract` writes. One library per corner of `signoff/ovoid_cells.toml` is committed under `views/lib/`, and the leaf Verilog with its specify block, taken from the typical library, under `views/verilog/`. Both must equal the rebuilt files. The table below lists what each library holds.
+
+| group | content |
+|---|---|
+| header | units (ns, pF, nW, pJ), thresholds (delays at 50 %, slews from 20 % to 80 %), straight-ramp inputs |
+| Q | clock-to-output delay and transition tables over four clock slews by four loads |
+| D | setup and hold for each data edge, capacitance, internal energy with CLK low and high |
+| CLK | minimum high and low pulse widths, capacitance, internal energy |
+| cell | area, the ff group, leakage in all eight states of CLK, D and Q, pg_pins VPWR, VGND and VPB |
+
+A leakage state is marked floor-limited in the library where a tenfold lower gmin moves it by 5 % or more. `make compare` characterises both leaves and sky130_fd_sc_hd__dfxtp_1 with the same benches and rewrites `doc/register_vs_kit.md`, beside dfxtp_1's values in the kit's own Liberty. CI does not run it, because it is a report rather than a check and takes about ten CPU minutes.
+
+## 5. Repository
 
 The repository is laid out as follows.
 
@@ -51,17 +65,18 @@ The repository is laid out as follows.
 |---|---|
 | src/ovoid_seed/pdk/ | layer map read from the kit, cross-sections, rule table, device, contact and via generators |
 | src/ovoid_seed/leaves/ | leaf generators and the mirror check |
-| src/ovoid_seed/views/ | LEF writer |
+| src/ovoid_seed/views/ | LEF, Liberty and Verilog writers |
+| src/ovoid_seed/characterise/ | benches and measurements of clocked cells, the kit Liberty reader and the comparison with dfxtp_1 |
 | src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study and the puf_offset bench command |
-| cells/ | hand-written leaf schematics |
+| cells/ | hand-written leaf schematics and leaf Verilog models |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| views/ | committed LEF of the leaves |
+| views/ | committed LEF of the leaves, Liberty of the registers, leaf Verilog with specify blocks |
 | doc/ | design review table and study reports |
 | tests/ | unit tests, with own inputs in tests/cases/ |
 
 `make commit-views` copies freshly built views over the committed ones.
 
-## 5. What CI runs
+## 6. What CI runs
 
-CI (`.ci/run`) installs the system packages and the Python environment, builds the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole and the evaluation study at 64 samples. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
+CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole and the evaluation study at 64 samples. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
