@@ -29,11 +29,17 @@ env: $(VENV)/installed
 
 # ------------------------------------------------------------------ views
 # GDS and LEF of every leaf, their netlists from signoff extract, and the register
-# Liberty at every corner with the leaf Verilog, from the project's own ngspice runs
-views: $(VENV)/installed
+# Liberty at every corner with the leaf Verilog, from the project's own ngspice runs;
+# a stamp keeps later targets from building them again
+SOURCES := $(shell find src cells benches -type f -not -name '*.pyc') signoff/ovoid_cells.toml signoff/ovoid_cells.limits.toml
+
+views: build/views.stamp
+
+build/views.stamp: $(VENV)/installed $(SOURCES)
 	$(PYTHON) -m ovoid_seed.cli build --out build $(LEAVES)
 	signoff extract signoff/ovoid_cells.toml $(LEAVES)
 	$(PYTHON) -m ovoid_seed.characterise
+	touch $@
 
 # the committed views under views/ are refreshed from build/ only on request
 commit-views: views
