@@ -103,7 +103,8 @@ def main(argv: list[str] | None = None) -> int:
              f"models at each corner. Delays are read at a clock slew of {slew} ns into {load} pF, constraints at "
              f"slews of {CONSTRAINT_SLEW} ns, pulse widths at a clock slew of 0.01 ns, energies from the supplies "
              "less leakage. The column kit Liberty gives dfxtp_1's value in the kit's Liberty of that corner, read "
-             "at the same slews and load. Each column names the run that made it.", ""]
+             "at the same slews and load; its D energies are those of the kit's one internal_power group of D, "
+             "which has no condition on CLK. Each column names the run that made it.", ""]
     for where in corners_of(arguments.limits):
         columns, timings = {}, {}
         for name in OURS + (KIT_CELL,):
