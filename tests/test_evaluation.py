@@ -150,11 +150,11 @@ def test_unknown_process_section_fails():
 
 def test_echoed_bracket_failure_fails():
     with pytest.raises(SimulationError, match="does not flip"):
-        study._echoed("offset_3 = unbracketed\noffset_3 = 0.01\n", "offset_3")
+        study.echoed("offset_3 = unbracketed\noffset_3 = 0.01\n", "offset_3")
     with pytest.raises(SimulationError, match="not a number"):
-        study._echoed("offset_3 = abc\n", "offset_3")
+        study.echoed("offset_3 = abc\n", "offset_3")
     with pytest.raises(SimulationError, match="0 times"):
-        study._echoed("", "offset_3")
+        study.echoed("", "offset_3")
 
 
 # ------------------------------------------------------------------ second simulations

@@ -15,7 +15,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ovoid_seed.study.ngspice import Corner, SimulationError, fet_models, measure, run
+from ovoid_seed.study.ngspice import Corner, SimulationError, fet_models
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8        # slew thresholds, share of the swing
 DELAY_AT = 0.5                        # delay threshold
@@ -82,10 +82,3 @@ def deck(cell: ClockedCell, where: Corner, drives: dict[str, Waveform | float], 
     lines += [extra, analysis] + measures + [".end", ""]
     return "\n".join(lines)
 
-
-def simulate(text: str, folder: Path) -> str:
-    return run(text, folder)
-
-
-def value(text: str, name: str) -> float:
-    return measure(text, name)

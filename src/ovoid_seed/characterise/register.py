@@ -18,8 +18,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ovoid_seed.characterise.bench import DELAY_AT, SLEW_HIGH, SLEW_LOW, ClockedCell, Waveform, deck, simulate, value
-from ovoid_seed.study.ngspice import Corner, SimulationError
+from ovoid_seed.characterise.bench import DELAY_AT, SLEW_HIGH, SLEW_LOW, ClockedCell, Waveform, deck
+from ovoid_seed.study.ngspice import Corner, SimulationError, measure, run
 
 DEGRADE      = 0.10     # clock-to-output push-out that marks a setup or hold
 BISECTION    = 12       # steps of every constraint search
@@ -103,7 +103,7 @@ class Benches:
     def run(self, drives, load_pf, stop_ns, measures, gmin=1e-15, label="run", analysis=None) -> str:
         analysis = analysis or f".tran 5p {stop_ns:.4f}n"
         text = deck(self.cell, self.where, drives, load_pf, analysis, measures, gmin)
-        return simulate(text, self.out / f"{label}_{next(self.count)}")
+        return run(text, self.out / f"{label}_{next(self.count)}")
 
     # ---------------------------------------------------------------- clock-to-output
     def clock_to_output(self, slew: float, load: float) -> tuple[float, float, float, float]:
@@ -123,7 +123,7 @@ class Benches:
             f".meas tran fall_tran trig v({q}) val={high} td={fall_from}n fall=1 targ v({q}) val={low} td={fall_from}n fall=1",
         ]
         text = self.run({self.cell.clock: clock, self.data: data}, load, 8.5 * unit, measures, label="delay")
-        return tuple(value(text, name) * 1e9 for name in ("rise_delay", "fall_delay", "rise_tran", "fall_tran"))
+        return tuple(measure(text, name) * 1e9 for name in ("rise_delay", "fall_delay", "rise_tran", "fall_tran"))
 
     # ---------------------------------------------------------------- constraints
     def _capture(self, before: int, new: int, data_at: float | None, clock_edges: list[tuple[float, float]],
@@ -152,9 +152,9 @@ class Benches:
                     f".meas tran delay trig v({c}) val={half} td={last_rise - 0.5}n rise=1 "
                     f"targ v({q}) val={half} td={last_rise - 0.5}n {edge}=1"]
         text = self.run({self.cell.clock: clock, self.data: data}, 0.005, stop, measures, label=label)
-        final = value(text, "final")
+        final = measure(text, "final")
         try:
-            delay = value(text, "delay") * 1e9
+            delay = measure(text, "delay") * 1e9
         except SimulationError:
             delay = None                                   # the output never crossed
         return final, delay
@@ -212,8 +212,8 @@ class Benches:
         measures = [f".meas tran charge_rise integ i(vin_{pin.lower()}) from=1.5n to=3.5n",
                     f".meas tran charge_fall integ i(vin_{pin.lower()}) from=4.5n to=6.5n"]
         text = self.run({pin: drive, **others}, 0.005, 7.0, measures, label=f"cap_{pin.lower()}")
-        rise = -value(text, "charge_rise") / self.vdd * 1e12
-        fall = value(text, "charge_fall") / self.vdd * 1e12
+        rise = -measure(text, "charge_rise") / self.vdd * 1e12
+        fall = measure(text, "charge_fall") / self.vdd * 1e12
         if rise <= 0 or fall <= 0:
             raise CharacterisationError(f"{pin}: charge over swing is not positive ({rise:g}, {fall:g} pF)")
         return {"rise": rise, "fall": fall}
@@ -229,7 +229,7 @@ class Benches:
         return clock, data
 
     def _supply_current(self, text: str, name: str) -> float:
-        return -sum(value(text, f"{name}_{pin.lower()}") for pin, level in self.cell.supplies.items() if level == "vdd")
+        return -sum(measure(text, f"{name}_{pin.lower()}") for pin, level in self.cell.supplies.items() if level == "vdd")
 
     def leakage_state(self, state: tuple[int, int, int], gmin: float) -> float:
         """Leakage power in nW with CLK, D and the stored value as state.
@@ -253,7 +253,7 @@ class Benches:
             return [f".meas tran {text_name}_{pin.lower()} integ i(v{pin.lower()}) from={start}n to={stop}n" for pin in supplies]
 
         def energy(text: str, name: str, span: float) -> float:
-            charge = -sum(value(text, f"{name}_{pin.lower()}") for pin in supplies)
+            charge = -sum(measure(text, f"{name}_{pin.lower()}") for pin in supplies)
             return charge * self.vdd * 1e12 - leak_nw * 1e-9 * span * 1e-9 * 1e12
 
         # clock edges with D equal to the stored value

@@ -176,30 +176,27 @@ def _header(where: Corner, mismatch: bool, netlist: str) -> str:
             f".option gmin=1e-15\n.param vdd={where.vdd}\n{offset_netlist(netlist)}")
 
 
-def _bisection(label: str, steps: int = STEPS) -> list[str]:
-    """Control lines that find the flip offset by a fixed count of steps and echo it."""
-    lines = [f"set low = {-OFFSET_RANGE}", f"set high = {OFFSET_RANGE}"]
-    for bound, wrong in (("low", "gt"), ("high", "lt")):
-        lines += [f"alterparam offset = ${bound}", "reset", "run",
-                  "let d = v(xdut.q) - v(xdut.qb)",
-                  f"if d[length(d) - 1] {wrong} 0", f"  echo \"{label} = unbracketed\"", "end", "destroy all"]
-    lines += [f"repeat {steps}",
-              "  let middle = ($low + $high) / 2", "  set middle = \"$&middle\"",
-              "  alterparam offset = $middle", "  reset", "  run",
-              "  let d = v(xdut.q) - v(xdut.qb)",
-              "  if d[length(d) - 1] gt 0", "    set high = $middle", "  else", "    set low = $middle", "  end",
-              "  destroy all", "end",
-              "let found = ($low + $high) / 2", f"echo \"{label} = $&found\""]
-    return lines
+def bisection(label: str, steps: int) -> list[str]:
+    """The puf_offset bench's bisection, with its count of steps, echoing the flip
+    offset in mV as label (and 'unbracketed' when its range holds no flip)."""
+    text = TEMPLATE.read_text()
+    found = re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)
+    if not found:
+        raise StudyError(f"bench {TEMPLATE} has no .control block")
+    block, repeats = re.subn(r"(?m)^repeat \d+$", f"repeat {steps}", found.group(1))
+    block, echoes = re.subn(r"offset_mv =", f"{label} =", block)
+    if (repeats, echoes) != (1, 3) or f"set high = {OFFSET_RANGE}" not in block:
+        raise StudyError(f"bench {TEMPLATE} has no single bisection over +-{OFFSET_RANGE} V")
+    return [line for line in block.splitlines() if line != "set noaskquit"]
 
 
 def nominal_deck(where: Corner, netlist: str) -> str:
     """Nominal flip offset, resolve times just beyond it, and EQ power."""
     fall = bench_time_ns("t_rise") + bench_time_ns("t_edge") + bench_time_ns("t_eq")
-    control = [".control", "set noaskquit"] + _bisection("nominal_offset", FINE_STEPS)
+    control = [".control", "set noaskquit"] + bisection("nominal_offset", FINE_STEPS)
     control += ["set flip = $&found"]
     for k, delta in enumerate(DELTAS_MV):
-        control += [f"let applied = $flip + {delta * 1e-3}", "set applied = \"$&applied\"",
+        control += [f"let applied = ($flip + {delta}) / 1000", "set applied = \"$&applied\"",
                     "alterparam offset = $applied", "reset", "run",
                     "let d = abs(v(xdut.q) - v(xdut.qb))",
                     f"meas tran resolve_{k} trig v(eq) val={where.vdd / 2} fall=1 targ d val={0.8 * where.vdd} rise=1 td={fall + 0.05:.3f}n",
@@ -214,7 +211,7 @@ def mismatch_deck(where: Corner, netlist: str, samples: int) -> str:
     """Flip offset of each mismatch sample, all in one session."""
     control = [".control", "set noaskquit"]
     for sample in range(FIRST_SEED, FIRST_SEED + samples):
-        control += [f"setseed {sample}", "mc_source"] + _bisection(f"offset_{sample}")
+        control += [f"setseed {sample}", "mc_source"] + bisection(f"offset_{sample}", STEPS)
     control.append(".endc")
     # only the sign of the decision is read here, so the time step is coarser
     return _header(where, True, netlist) + stimulus(T_SIGN_NS, 50) + "\n".join(control) + "\n.end\n"
@@ -287,7 +284,7 @@ def corners_of(limits: Path) -> list[Corner]:
     return found
 
 
-def _echoed(text: str, name: str) -> float:
+def echoed(text: str, name: str) -> float:
     """A value echoed as 'name = value'; the bisection echoes 'unbracketed' when its range holds no flip."""
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
     if "unbracketed" in found:
@@ -302,15 +299,15 @@ def _echoed(text: str, name: str) -> float:
 
 def run_corner(where: Corner, netlist: str, samples: int, out: Path) -> CornerResult:
     nominal = run(nominal_deck(where, netlist), out / where.name / "nominal")
-    flip = _echoed(nominal, "nominal_offset")
+    flip = echoed(nominal, "nominal_offset")
     times = [measure(nominal, f"resolve_{k}") * 1e9 for k in range(len(DELTAS_MV))]
     tau, t0 = fit_time_constant([d for d in DELTAS_MV], times)
     power = -measure(nominal, "eq_power") * where.vdd * 1e6
     offsets = []
     if samples:
         spread_text = run(mismatch_deck(where, netlist, samples), out / where.name / "mismatch")
-        offsets = [_echoed(spread_text, f"offset_{k}") * 1e3 for k in range(FIRST_SEED, FIRST_SEED + samples)]
-    return CornerResult(where, flip * 1e3, tau, t0, power, offsets)
+        offsets = [echoed(spread_text, f"offset_{k}") for k in range(FIRST_SEED, FIRST_SEED + samples)]
+    return CornerResult(where, flip, tau, t0, power, offsets)
 
 
 def report(results: list[CornerResult], samples: int) -> tuple[list[str], list[str]]:

@@ -15,7 +15,7 @@ import os
 import sys
 from pathlib import Path
 
-from ovoid_seed.study.evaluation import TEMPLATE, StudyError, offset_netlist
+from ovoid_seed.study.evaluation import TEMPLATE, StudyError, echoed, offset_netlist
 from ovoid_seed.study.ngspice import SimulationError, run
 
 
@@ -30,11 +30,8 @@ def main() -> int:
     try:
         body = TEMPLATE.read_text().split("\n", 1)[1]
         text = run(f"* puf_offset\n{header}\n{offset_netlist(netlist)}\n{body}", folder / "offset")
-        values = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith("offset_mv =")]
-        if len(values) != 1 or values[0] == "unbracketed":
-            raise StudyError(f"the bisection printed {values or 'nothing'}")
-        print(f"offset_mv = {float(values[0]):.6g}")
-    except (SimulationError, StudyError, ValueError, OSError) as error:
+        print(f"offset_mv = {echoed(text, 'offset_mv'):.6g}")
+    except (SimulationError, StudyError, OSError) as error:
         print(f"puf_offset: {error}", file=sys.stderr)
         return 1
     return 0
