@@ -75,17 +75,24 @@ test: views
 	@$(MAKE) --no-print-directory pending
 
 # ------------------------------------------------------------------ studies
-# CI counts: 64 mismatch samples; the bias bound of 0.1 sigma is held here
+# The Monte Carlo study runs the evaluation study's sessions too. Every miss it
+# prints carries a key with its sample count, which must have a row in
+# signoff/pending, and a row at a count it judged must miss; otherwise it exits 1.
+STUDY_CI   := --samples 64 --reference-samples 256 --noise-repeats 4,6
+STUDY_FULL := --samples 1024 --reference-samples 1024 --noise-repeats 8,24
+
 study-ci: views
 	mkdir -p build/study
-	$(PYTHON) -m ovoid_seed.study.evaluation --samples 64 --require-bias > build/study/evaluation.txt; \
-	    status=$$?; cat build/study/evaluation.txt; exit $$status
+	$(PYTHON) -m ovoid_seed.study.monte_carlo $(STUDY_CI) > build/study/monte_carlo.txt; \
+	    status=$$?; cat build/study/monte_carlo.txt; exit $$status
 
 study: views
 	mkdir -p doc/reports build/study
 	$(PYTHON) -m ovoid_seed.study.equaliser > build/study/equaliser.txt
-	$(PYTHON) -m ovoid_seed.study.evaluation --samples 256 --require-bias > build/study/evaluation.txt
-	mv build/study/equaliser.txt build/study/evaluation.txt doc/reports/
+	$(PYTHON) -m ovoid_seed.study.monte_carlo $(STUDY_FULL) --out build/study/monte_carlo_full \
+	    > build/study/monte_carlo_full.txt; status=$$?; cat build/study/monte_carlo_full.txt; \
+	    mv build/study/equaliser.txt doc/reports/equaliser.txt; \
+	    mv build/study/monte_carlo_full.txt doc/reports/monte_carlo.txt; exit $$status
 
 clean:
 	rm -rf build

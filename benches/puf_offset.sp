@@ -23,37 +23,47 @@ Veqb  EQB  0 PWL(0 {vdd} {t_rise} {vdd} {t_rise + t_edge} 0 {t_fall} 0 {t_fall +
 
 Xdut EQ EQB RWL BL BLB VPWR VGND ovoid_bit_tg
 
+* |Q - QB| over VPWR once EQ has fallen; a run stops when it passes 0.8, since
+* the decision cannot change after that
+Bdecided DECIDED 0 V = time > {t_fall + t_edge} ? abs(v(xdut.q) - v(xdut.qb)) / v(vpwr) : 0
+
 .nodeset v(xdut.q)={vdd} v(xdut.qb)=0
 .tran 10p {t_end}
 
 * ---------------------------------------------------------------- bisection
 * A positive offset favours Q = 1. The bracket of +-200 mV must hold the flip, and
-* 22 steps narrow it to 0.1 uV. The decision is the sign of Q - QB at the end.
+* 22 steps narrow it to 0.1 uV. The decision is the sign of Q - QB where the run
+* stopped. reset clears the stop, so it is set again before every run.
 .control
 set noaskquit
 set low = -0.2
 set high = 0.2
 alterparam offset = $low
 reset
+stop when v(decided) > 0.8
 run
 let d = v(xdut.q) - v(xdut.qb)
 if d[length(d) - 1] gt 0
   echo "offset_mv = unbracketed"
 end
 destroy all
+delete all
 alterparam offset = $high
 reset
+stop when v(decided) > 0.8
 run
 let d = v(xdut.q) - v(xdut.qb)
 if d[length(d) - 1] lt 0
   echo "offset_mv = unbracketed"
 end
 destroy all
+delete all
 repeat 22
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam offset = $middle
   reset
+  stop when v(decided) > 0.8
   run
   let d = v(xdut.q) - v(xdut.qb)
   if d[length(d) - 1] gt 0
@@ -62,6 +72,7 @@ repeat 22
     set low = $middle
   end
   destroy all
+  delete all
 end
 let found = 1000 * ($low + $high) / 2
 echo "offset_mv = $&found"

@@ -55,14 +55,36 @@ def test_bias_is_nominal_over_sigma_in_both_orders():
     assert bias_ratio(0.5, offsets) == bias_ratio(-0.5, offsets)
 
 
+def missed(results, figure, samples):
+    return [item for item in study.report(results, samples)[1] if item.figure == figure and item.missed]
+
+
 def test_bias_just_past_its_limit_is_a_miss():
     offsets = [-10.0, 10.0]
     _, sigma = spread(offsets)
     result = study.CornerResult(corner("tt_025C_1v80"), 0.1001 * sigma, 0.2, 2.0, 6.0, offsets)
-    _, misses = study.report([result], 2)
-    assert any("bias" in miss for miss in misses)
+    assert [item.key for item in missed([result], "bias", 2)] == ["study:evaluation:bias:tt_025C_1v80:2"]
     result.nominal_mv = 0.0999 * sigma
-    assert not any("bias" in miss for miss in study.report([result], 2)[1])
+    assert not missed([result], "bias", 2)
+
+
+def test_worst_corner_is_keyed_in_both_orders():
+    offsets = [-10.0, 10.0]
+    _, sigma = spread(offsets)
+    fair = study.CornerResult(corner("tt_025C_1v80"), 0.01 * sigma, 0.2, 2.0, 6.0, offsets)
+    biased = study.CornerResult(corner("ss_n40C_1v60"), 0.2 * sigma, 5.0, 20.0, 0.1, offsets)
+    for order in ([fair, biased], [biased, fair]):
+        assert [item.where for item in missed(order, "bias", 2)] == ["ss_n40C_1v60"]
+
+
+def test_mismatch_deck_sets_the_seed_before_every_reset():
+    """ngspice draws the mismatch again at each reset, so each needs its sample's seed first."""
+    text = study.mismatch_deck(corner("tt_025C_1v80"), SCHEMATIC.read_text(), 5, 2)
+    lines = [line.strip() for line in text.splitlines()]
+    # two bracket runs and the loop body of the bisection, for each sample
+    resets = [k for k, line in enumerate(lines) if line == "reset"]
+    assert [lines[k - 1] for k in resets] == ["setseed 5"] * 3 + ["setseed 6"] * 3
+    assert lines.count(f"repeat {study.STEPS}") == 2
 
 
 def test_zero_sigma_fails():
@@ -100,6 +122,13 @@ def test_impossible_counts_fail():
 
 
 # ------------------------------------------------------------------ resolve-time quantile
+def test_macro_quantile_per_bit():
+    assert study.macro_quantile(1) == pytest.approx(0.999)
+    assert study.macro_quantile(64) == pytest.approx(1 - 0.001 / 64)
+    with pytest.raises(StudyError):
+        study.macro_quantile(0)
+
+
 def test_small_offset_quantile_of_a_centred_normal():
     # P(|x| < a) = 0.001 for a standard normal gives a = 0.0012533
     assert small_offset_quantile(0.0, 1.0, 0.001) == pytest.approx(0.0012533, rel=1e-3)
@@ -201,11 +230,19 @@ def test_time_constant_against_the_growth_of_one_transient(tmp_path, netlist):
 def test_resolve_time_just_past_its_budget_is_a_miss():
     offsets = [-10.0, -3.0, 4.0, 11.0]
     mean, sigma = spread(offsets)
-    small = small_offset_quantile(mean, sigma, 1 - study.QUANTILE)
+    small = small_offset_quantile(mean, sigma, 1 - study.macro_quantile(64))
     tau = 5.0
     result = study.CornerResult(corner("ss_n40C_1v60"), 0.0, tau, 0.0, 0.1, offsets)
     result.t0_ns = 50.01 + tau * math.log(small)
-    assert result.t_res_ns == pytest.approx(50.01)
-    assert any("t_res" in miss for miss in study.report([result], 4)[1])
+    assert result.t_res_ns(64) == pytest.approx(50.01)
+    assert [item.key for item in missed([result], "t_res_8x8", 4)] == ["study:evaluation:t_res_8x8:ss_n40C_1v60:4"]
     result.t0_ns -= 0.02
-    assert not any("t_res" in miss for miss in study.report([result], 4)[1])
+    assert not missed([result], "t_res_8x8", 4)
+
+
+def test_larger_macros_wait_longer_by_the_log_of_their_size():
+    """Per bit the small-offset quantile scales with 0.001 / bits, so t_res grows by tau ln 64 from 8 x 8 to 64 x 64
+    for a centred normal."""
+    result = study.CornerResult(corner("ss_n40C_1v60"), 0.0, 5.0, 20.0, 0.1, [-20.0, -5.0, 5.0, 20.0])
+    assert result.t_res_ns(4) < result.t_res_ns(64) < result.t_res_ns(4096)
+    assert result.t_res_ns(4096) - result.t_res_ns(64) == pytest.approx(5.0 * math.log(64), rel=1e-3)

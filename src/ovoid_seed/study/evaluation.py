@@ -10,8 +10,12 @@ corner of the configuration:
 - a nominal session: the offset that flips the decision (the layout bias),
   the resolve time at small offsets beyond it (the regeneration time
   constant) and the supply power while EQ is high;
-- a mismatch session: for each sample the flip offset, drawn with setseed and
-  mc_source so that sample k is the same draw at every corner.
+- mismatch sessions: for each sample the flip offset, drawn with setseed and
+  mc_source so that sample k is the same draw at every corner. ngspice draws
+  the mismatch again at every reset, so the seed is set again before each.
+
+t_res is stated per macro: the resolve time by which every bit of a macro of
+the given size has resolved in 99.9 % of macros.
 """
 
 from __future__ import annotations
@@ -21,22 +25,27 @@ import math
 import re
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from collections.abc import Callable
+from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ovoid_seed.study.keys import PENDING, Judged, judge, judged, read_pending
 from ovoid_seed.study.ngspice import Corner, SimulationError, corner, cores, fet_models, measure, run
 
 # ------------------------------------------------------------------ study settings
 T_SIGN_NS    = 25.0            # time after release at which the decision is read
 OFFSET_RANGE = 0.2             # V, bisection bracket on each side
-STEPS        = 12              # bisection steps over mismatch samples, 0.1 mV resolution
+STEPS        = 10              # bisection steps over mismatch samples, 0.4 mV resolution
 FINE_STEPS   = 22              # bisection steps of the nominal flip offset, 0.1 uV resolution
 DELTAS_MV    = (0.1, 0.3, 1.0, 3.0, 10.0)
-QUANTILE     = 0.999           # resolve-time quantile that sets t_res
+MACRO_YIELD  = 0.999           # share of macros whose every bit has resolved by t_res
+MACROS       = {"2x2": 4, "8x8": 64, "64x64": 4096}
+T_RES_MACRO  = "8x8"           # the macro size that the t_res budget names
 BIAS_LIMIT   = 0.1
-T_RES_LIMIT_NS = 50.0          # resolve-time budget, the resolve_time row's bound
+T_RES_LIMIT_NS = 50.0          # resolve-time budget of the 8 x 8 macro
 FIRST_SEED   = 1
+CHUNK        = 16              # mismatch samples a session
 
 LIMITS = Path("signoff/ovoid_cells.limits.toml")
 NETLIST = Path("build/extracted/ovoid_bit_tg.spice")
@@ -101,6 +110,13 @@ def uniformity_met(ones: int, samples: int) -> bool:
     return low <= ones / samples <= high
 
 
+def macro_quantile(bits: int) -> float:
+    """Per-bit probability of resolving by t_res, so that a macro of this many bits resolves in 99.9 %."""
+    if bits < 1:
+        raise StudyError(f"a macro holds one or more bits, not {bits}")
+    return 1 - (1 - MACRO_YIELD) / bits
+
+
 def small_offset_quantile(mean: float, sigma: float, probability: float) -> float:
     """The offset magnitude a with P(|x| < a) = probability, x normal (mean, sigma)."""
     if sigma <= 0 or not 0 < probability < 1:
@@ -117,7 +133,7 @@ def small_offset_quantile(mean: float, sigma: float, probability: float) -> floa
 # ==============================================================================
 # netlist and decks
 # ==============================================================================
-def offset_netlist(netlist: str) -> str:
+def offset_netlist(netlist: str, cell: str = "ovoid_bit_tg") -> str:
     """The cell with a source 'offset' in series with the input of inverter B.
 
     Inverter B is the nfet and pfet whose gate is q and whose drain or source
@@ -125,9 +141,9 @@ def offset_netlist(netlist: str) -> str:
     inside the subcircuit.
     """
     lines = netlist.splitlines()
-    header = [k for k, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+ovoid_bit_tg\b", line)]
+    header = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", line + " ")]
     if len(header) != 1:
-        raise StudyError("the netlist has no single subcircuit ovoid_bit_tg")
+        raise StudyError(f"the netlist has no single subcircuit {cell}")
     moved = 0
     for k, line in enumerate(lines):
         words = line.split()
@@ -141,7 +157,7 @@ def offset_netlist(netlist: str) -> str:
         raise StudyError(f"inverter B should be two devices with gate q on nb, found {moved}")
     end = next((k for k in range(header[0], len(lines)) if re.match(r"(?i)^\.ends", lines[k])), None)
     if end is None:
-        raise StudyError("the subcircuit ovoid_bit_tg has no .ends")
+        raise StudyError(f"the subcircuit {cell} has no .ends")
     lines.insert(end, "Voffset q_offset q {offset}")
     return "\n".join(lines) + "\n"
 
@@ -158,22 +174,23 @@ def bench_time_ns(name: str) -> float:
     return float(value) * (1.0 if unit == "n" else 1e-3)
 
 
-def stimulus(tail_ns: float, step_ps: int) -> str:
-    """Drivers and transient of the puf_offset bench, with the tail and step given here."""
+def stimulus(tail_ns: float, step_ps: int, cell: str = "ovoid_bit_tg") -> str:
+    """Drivers and transient of the puf_offset bench, with the tail, step and cell given here."""
     if not TEMPLATE.is_file():
         raise StudyError(f"bench {TEMPLATE} does not exist")
     text = TEMPLATE.read_text()
     body = text.split("\n", 1)[1].split(".control", 1)[0]
     body, tails = re.subn(r"(?m)^\.param t_end\s*=.*$", f".param t_end   = {{t_fall + {tail_ns}n}}", body)
     body, steps = re.subn(r"(?m)^\.tran\s+\S+\s+(\S+)\s*$", rf".tran {step_ps}p \1", body)
-    if (tails, steps) != (1, 1):
-        raise StudyError(f"bench {TEMPLATE} has no single t_end and .tran line")
+    body, cells = re.subn(r"(?m)^(Xdut EQ EQB RWL BL BLB VPWR VGND) ovoid_bit_tg$", rf"\1 {cell}", body)
+    if (tails, steps, cells) != (1, 1, 1):
+        raise StudyError(f"bench {TEMPLATE} has no single t_end, .tran and Xdut line")
     return body
 
 
-def _header(where: Corner, mismatch: bool, netlist: str) -> str:
+def _header(where: Corner, mismatch: bool, netlist: str, cell: str = "ovoid_bit_tg") -> str:
     return (f"* evaluation study {where.name}\n{fet_models(where.process, mismatch)}.temp {where.temp}\n"
-            f".option gmin=1e-15\n.param vdd={where.vdd}\n{offset_netlist(netlist)}")
+            f".option gmin=1e-15\n.param vdd={where.vdd}\n{offset_netlist(netlist, cell)}")
 
 
 def bisection(label: str, steps: int) -> list[str]:
@@ -190,31 +207,34 @@ def bisection(label: str, steps: int) -> list[str]:
     return [line for line in block.splitlines() if line != "set noaskquit"]
 
 
-def nominal_deck(where: Corner, netlist: str) -> str:
+def nominal_deck(where: Corner, netlist: str, cell: str = "ovoid_bit_tg") -> str:
     """Nominal flip offset, resolve times just beyond it, and EQ power."""
     fall = bench_time_ns("t_rise") + bench_time_ns("t_edge") + bench_time_ns("t_eq")
     control = [".control", "set noaskquit"] + bisection("nominal_offset", FINE_STEPS)
     control += ["set flip = $&found"]
     for k, delta in enumerate(DELTAS_MV):
         control += [f"let applied = ($flip + {delta}) / 1000", "set applied = \"$&applied\"",
-                    "alterparam offset = $applied", "reset", "run",
+                    "alterparam offset = $applied", "reset", "stop when v(decided) > 0.9", "run",
                     "let d = abs(v(xdut.q) - v(xdut.qb))",
                     f"meas tran resolve_{k} trig v(eq) val={where.vdd / 2} fall=1 targ d val={0.8 * where.vdd} rise=1 td={fall + 0.05:.3f}n",
-                    "destroy all"]
-    control += ["alterparam offset = 0", "reset", "run",
+                    "destroy all", "delete all"]
+    control += ["alterparam offset = 0", "reset", "stop when v(decided) > 0.9", "run",
                 f"meas tran eq_power avg vvpwr#branch from={fall - 0.5:.3f}n to={fall:.3f}n",
                 ".endc"]
-    return _header(where, False, netlist) + stimulus(90.0, 10) + "\n".join(control) + "\n.end\n"
+    return _header(where, False, netlist, cell) + stimulus(90.0, 10, cell) + "\n".join(control) + "\n.end\n"
 
 
-def mismatch_deck(where: Corner, netlist: str, samples: int) -> str:
-    """Flip offset of each mismatch sample, all in one session."""
+def mismatch_deck(where: Corner, netlist: str, first: int, count: int, cell: str = "ovoid_bit_tg") -> str:
+    """Flip offset of each mismatch sample from first on, all in one session."""
     control = [".control", "set noaskquit"]
-    for sample in range(FIRST_SEED, FIRST_SEED + samples):
-        control += [f"setseed {sample}", "mc_source"] + bisection(f"offset_{sample}", STEPS)
+    for sample in range(first, first + count):
+        # reset draws the mismatch again, so the seed is set before each one
+        steps = [line for step in bisection(f"offset_{sample}", STEPS)
+                 for line in ([f"setseed {sample}", step] if step.strip() == "reset" else [step])]
+        control += [f"setseed {sample}", "mc_source"] + steps
     control.append(".endc")
     # only the sign of the decision is read here, so the time step is coarser
-    return _header(where, True, netlist) + stimulus(T_SIGN_NS, 50) + "\n".join(control) + "\n.end\n"
+    return _header(where, True, netlist, cell) + stimulus(T_SIGN_NS, 50, cell) + "\n".join(control) + "\n.end\n"
 
 
 # ==============================================================================
@@ -223,15 +243,17 @@ def mismatch_deck(where: Corner, netlist: str, samples: int) -> str:
 EVAL_BENCH = Path(__file__).parents[3] / "benches" / "puf_eval.sp"
 
 
-def evaluation_energy_fj(where: Corner, netlist: str, t_eq_ns: float, folder: Path) -> float:
+def evaluation_energy_fj(where: Corner, netlist: str, t_eq_ns: float, folder: Path,
+                         cell: str = "ovoid_bit_tg") -> float:
     """energy_fj of the puf_eval bench at the given EVAL width, nominal models."""
     body = EVAL_BENCH.read_text().split("\n", 1)[1]
     body, count = re.subn(r"(?m)^\.param t_eq\s*=.*$", f".param t_eq    = {t_eq_ns}n", body)
-    if count != 1:
-        raise StudyError(f"bench {EVAL_BENCH} has no single .param t_eq")
+    body, cells = re.subn(r"(?m)^(Xdut EQ EQB RWL BL BLB VPWR VGND) ovoid_bit_tg$", rf"\1 {cell}", body)
+    if (count, cells) != (1, 1):
+        raise StudyError(f"bench {EVAL_BENCH} has no single .param t_eq and Xdut line")
     deck = (f"* puf_eval at {t_eq_ns} ns\n{fet_models(where.process, False)}.temp {where.temp}\n"
             f".option gmin=1e-15\n.param vdd={where.vdd}\n{netlist}\n{body}")
-    return measure(run(deck, folder), "energy_fj")
+    return measure(run(deck, folder, "energy"), "energy_fj")
 
 
 def equalised_supply_current(where: Corner, netlist: str, folder: Path) -> float:
@@ -261,10 +283,10 @@ class CornerResult:
     def bias(self) -> float:
         return bias_ratio(self.nominal_mv, self.offsets_mv)
 
-    @property
-    def t_res_ns(self) -> float:
+    def t_res_ns(self, bits: int) -> float:
+        """Resolve time by which a macro of this many bits has resolved in 99.9 % of macros."""
         mean, sigma = spread(self.offsets_mv)
-        small = small_offset_quantile(mean, sigma, 1 - QUANTILE)
+        small = small_offset_quantile(mean, sigma, 1 - macro_quantile(bits))
         return self.t0_ns - self.tau_ns * math.log(small)
 
 
@@ -297,43 +319,87 @@ def echoed(text: str, name: str) -> float:
         raise SimulationError(f"ngspice printed {name} = {found[0]!r}, which is not a number") from None
 
 
-def run_corner(where: Corner, netlist: str, samples: int, out: Path) -> CornerResult:
-    nominal = run(nominal_deck(where, netlist), out / where.name / "nominal")
+def nominal_session(where: Corner, netlist: str, out: Path, cell: str = "ovoid_bit_tg") -> tuple[float, float, float, float]:
+    """Nominal flip offset in mV, the fitted tau and t0 in ns, and the EQ power in uW."""
+    nominal = run(nominal_deck(where, netlist, cell), out / where.name / "nominal", "bisection")
     flip = echoed(nominal, "nominal_offset")
     times = [measure(nominal, f"resolve_{k}") * 1e9 for k in range(len(DELTAS_MV))]
-    tau, t0 = fit_time_constant([d for d in DELTAS_MV], times)
+    tau, t0 = fit_time_constant(list(DELTAS_MV), times)
     power = -measure(nominal, "eq_power") * where.vdd * 1e6
-    offsets = []
-    if samples:
-        spread_text = run(mismatch_deck(where, netlist, samples), out / where.name / "mismatch")
-        offsets = [echoed(spread_text, f"offset_{k}") for k in range(FIRST_SEED, FIRST_SEED + samples)]
+    return flip, tau, t0, power
+
+
+def mismatch_session(where: Corner, netlist: str, first: int, count: int, out: Path,
+                     cell: str = "ovoid_bit_tg") -> list[float]:
+    """Flip offsets in mV of samples first to first + count - 1."""
+    text = run(mismatch_deck(where, netlist, first, count, cell), out / where.name / f"mismatch_{first}", "bisection")
+    return [echoed(text, f"offset_{k}") for k in range(first, first + count)]
+
+
+def submit_corners(pool: Executor, corners: list[Corner], netlist: str, samples: int,
+                   out: Path, cell: str = "ovoid_bit_tg") -> dict[str, Callable[[], CornerResult]]:
+    """Puts every session of the study into pool; each corner's result is read by calling its entry."""
+    chunks = [(first, min(CHUNK, FIRST_SEED + samples - first)) for first in range(FIRST_SEED, FIRST_SEED + samples, CHUNK)]
+    pending = {}
+    for where in corners:
+        nominal = pool.submit(nominal_session, where, netlist, out, cell)
+        spreads = [pool.submit(mismatch_session, where, netlist, first, count, out, cell) for first, count in chunks]
+
+        def gather(where=where, nominal=nominal, spreads=spreads) -> CornerResult:
+            offsets = [value for future in spreads for value in future.result()]
+            return CornerResult(where, *nominal.result(), offsets)
+        pending[where.name] = gather
+    return pending
+
+
+def run_corner(where: Corner, netlist: str, samples: int, out: Path) -> CornerResult:
+    """One corner's sessions, one after another."""
+    flip, tau, t0, power = nominal_session(where, netlist, out)
+    offsets = mismatch_session(where, netlist, FIRST_SEED, samples, out) if samples else []
     return CornerResult(where, flip, tau, t0, power, offsets)
 
 
-def report(results: list[CornerResult], samples: int) -> tuple[list[str], list[str]]:
-    lines = ["# Generated by python -m ovoid_seed.study.evaluation on the extracted ovoid_bit_tg.",
-             f"# EVAL width {bench_time_ns('t_eq')} ns, {samples} mismatch samples (seeds {FIRST_SEED} to {FIRST_SEED + samples - 1}), "
-             f"{STEPS} bisection steps over +-{OFFSET_RANGE * 1e3:.0f} mV.",
-             f"{'corner':<14} {'bias mV':>8} {'sigma mV':>9} {'bias/sigma':>10} {'tau ns':>7} "
-             f"{'t_res ns':>9} {'ones':>6} {'EQ uW':>7}"]
-    misses = []
+# ==============================================================================
+# report
+# ==============================================================================
+def judgements(results: list[CornerResult], samples: int) -> list[Judged]:
+    """Bias, t_res of the 8 x 8 macro and the fraction of ones, at every corner."""
+    items = []
     for result in results:
-        mean, sigma = spread(result.offsets_mv)
+        name = result.corner.name
+        bias = result.bias
+        items.append(judged("evaluation", "bias", name, samples, bias > BIAS_LIMIT,
+                            f"bias {bias:.3f} of sigma, target at most {BIAS_LIMIT}"))
+        t_res = result.t_res_ns(MACROS[T_RES_MACRO])
+        items.append(judged("evaluation", f"t_res_{T_RES_MACRO}", name, samples, t_res > T_RES_LIMIT_NS,
+                            f"t_res of the {T_RES_MACRO} macro {t_res:.2f} ns, budget at most {T_RES_LIMIT_NS:.0f} ns"))
+        ones = sum(1 for offset in result.offsets_mv if offset < 0)
+        low, high = uniformity_bounds(samples)
+        items.append(judged("evaluation", "uniformity", name, samples, not uniformity_met(ones, samples),
+                            f"{ones} ones of {samples}, bounds {low:.3f} to {high:.3f}"))
+    return items
+
+
+def report(results: list[CornerResult], samples: int) -> tuple[list[str], list[Judged]]:
+    sizes = list(MACROS)
+    lines = ["# Generated by python -m ovoid_seed.study.evaluation on the extracted ovoid_bit_tg.",
+             f"# EVAL width {bench_time_ns('t_eq')} ns, {samples} mismatch samples (seeds {FIRST_SEED} to "
+             f"{FIRST_SEED + samples - 1}), {STEPS} bisection steps over +-{OFFSET_RANGE * 1e3:.0f} mV.",
+             f"{'corner':<14} {'bias mV':>8} {'sigma mV':>9} {'bias/sigma':>10} {'tau ns':>7} "
+             + " ".join(f"{'t_res ' + size:>12}" for size in sizes) + f" {'ones':>7} {'EQ uW':>7}"]
+    for result in results:
+        _, sigma = spread(result.offsets_mv)
         ones = sum(1 for offset in result.offsets_mv if offset < 0)
         lines.append(f"{result.corner.name:<14} {result.nominal_mv:>8.3f} {sigma:>9.3f} {result.bias:>10.3f} "
-                     f"{result.tau_ns:>7.3f} {result.t_res_ns:>9.2f} {ones:>3}/{samples:<3} {result.eq_power_uw:>7.3f}")
-        if result.t_res_ns > T_RES_LIMIT_NS:
-            misses.append(f"{result.corner.name}: t_res {result.t_res_ns:.2f} ns, budget at most {T_RES_LIMIT_NS:.0f} ns")
-        if result.bias > BIAS_LIMIT:
-            misses.append(f"{result.corner.name}: bias {result.bias:.3f} of sigma, target at most {BIAS_LIMIT}")
-        if not uniformity_met(ones, samples):
-            low, high = uniformity_bounds(samples)
-            misses.append(f"{result.corner.name}: {ones} ones of {samples}, bounds {low:.3f} to {high:.3f}")
-    lines.append(f"# targets: bias at most {BIAS_LIMIT} of sigma; t_res, the {QUANTILE:.1%} quantile from the fitted "
-                 f"tau and the normal fit of the offsets, at most {T_RES_LIMIT_NS:.0f} ns; fraction of ones within "
-                 "three binomial sigma; at every corner. EQ power is per bit")
-    lines += [f"# miss: {miss}" for miss in misses] or ["# no miss"]
-    return lines, misses
+                     f"{result.tau_ns:>7.3f} " + " ".join(f"{result.t_res_ns(MACROS[size]):>12.2f}" for size in sizes)
+                     + f" {ones:>3}/{samples:<3} {result.eq_power_uw:>7.3f}")
+    items = judgements(results, samples)
+    lines.append(f"# targets: bias at most {BIAS_LIMIT} of sigma; t_res of the {T_RES_MACRO} macro at most "
+                 f"{T_RES_LIMIT_NS:.0f} ns, from the fitted tau and the normal fit of the offsets, so that every bit "
+                 f"of {MACRO_YIELD:.1%} of macros has resolved; fraction of ones within three binomial sigma; at "
+                 "every corner. t_res is in ns and EQ power in uW per bit")
+    lines += [f"# miss {item.key}: {item.text}" for item in items if item.missed] or ["# no miss"]
+    return lines, items
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -341,8 +407,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--samples", type=int, default=64)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--pending", type=Path, default=PENDING)
     parser.add_argument("--out", type=Path, default=Path("build/study/evaluation"))
-    parser.add_argument("--require-bias", action="store_true", help="exit 1 if the bias misses its bound")
     arguments = parser.parse_args(argv)
     if arguments.samples < 2:
         parser.error("--samples takes 2 or more")
@@ -350,17 +416,16 @@ def main(argv: list[str] | None = None) -> int:
         raise StudyError(f"netlist {arguments.netlist} does not exist; run signoff extract first")
     netlist = arguments.netlist.read_text()
     corners = corners_of(arguments.limits)
+    rows = read_pending(arguments.pending)
 
-    # one ngspice session per corner and kind, one thread each
-    workers = max(1, min(len(corners), cores()))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda where: run_corner(where, netlist, arguments.samples, arguments.out), corners))
-    lines, misses = report(results, arguments.samples)
-    print("\n".join(lines))
-    # the bias bound is the project's own and is held here; other misses stay listed
-    if arguments.require_bias and any("bias" in miss for miss in misses):
-        return 1
-    return 0
+    # one ngspice session a worker, one thread each
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
+        gathered = submit_corners(pool, corners, netlist, arguments.samples, arguments.out)
+        results = [gathered[where.name]() for where in corners]
+    lines, items = report(results, arguments.samples)
+    faults = judge(items, rows)
+    print("\n".join(lines + [f"# pending: {fault}" for fault in faults]))
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

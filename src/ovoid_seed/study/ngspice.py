@@ -8,6 +8,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,17 +95,36 @@ def fet_models(process: str, mismatch: bool, discrete: bool = False) -> str:
     return "\n".join(kept) + "\n"
 
 
-def run(deck: str, folder: Path, limit_steps: int = 2_000_000) -> str:
-    """Runs a deck in batch mode in its own folder and returns what ngspice printed."""
+_CPU: dict[str, float] = {}
+_CPU_LOCK = threading.Lock()
+
+
+def run(deck: str, folder: Path, kind: str = "other") -> str:
+    """Runs a deck in batch mode in its own folder and returns what ngspice printed.
+
+    The CPU seconds of the run are added to those of its kind.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
-    return result.stdout
+    # stdout and stderr go to files of their own, so that a warning never splits a printed line
+    printed, errors = folder / "ngspice.log", folder / "ngspice.err"
+    with printed.open("w") as output, errors.open("w") as error:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=error,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+    with _CPU_LOCK:
+        _CPU[kind] = _CPU.get(kind, 0.0) + usage.ru_utime + usage.ru_stime
+    code = process.returncode = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} in {folder}")
+    return printed.read_text()
+
+
+def cpu_seconds() -> dict[str, float]:
+    """CPU seconds of the ngspice runs of this process so far, by kind."""
+    with _CPU_LOCK:
+        return dict(_CPU)
 
 
 def measure(text: str, name: str) -> float:
