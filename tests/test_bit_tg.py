@@ -11,6 +11,7 @@ from ovoid_seed.leaves import LEAVES, bit_tg
 from ovoid_seed.leaves.symmetry import SymmetryInputError, mirror_differences
 from ovoid_seed.pdk.draw import component
 from ovoid_seed.pdk.geometry import Rect
+from ovoid_seed.pdk.layers import LAYER
 
 SCHEMATIC = Path(__file__).parents[1] / "cells" / "ovoid_bit_tg.spice"
 
@@ -45,6 +46,8 @@ def test_crossing_is_the_only_asymmetry(built):
     assert layers, "a cross-coupled pair cannot be exactly mirror-symmetric"
     crossing_layers = {rect.layer for rect in crossing()}
     assert crossing_layers == {"MCON", "MET1"}
+    crossing_numbers = {tuple(LAYER[name]) for name in crossing_layers}
+    assert layers <= crossing_numbers, f"asymmetric outside the crossing's layers: {sorted(layers - crossing_numbers)}"
 
 
 def test_crossing_groups_are_mirror_images_one_track_apart():

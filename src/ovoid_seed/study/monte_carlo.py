@@ -93,8 +93,9 @@ WINDOW_FLOOR_MV = 1e-6         # an evaluation runs until an offset this small w
 NOISE_FROM_HZ   = 1e6          # thermal band of the noise analysis
 NOISE_TO_HZ     = 1e13
 NOISE_RELEASE_NS = 0.5         # EQ high from the DC point, released here
-# the greatest step up to a quarter of the node's period is taken: sigma_n at tt_025C_1v80 was 2.88 and
-# 3.01 mV (+-0.35) at 10 and 25 ps, and at ss_n40C_1v62 5.08, 4.99 and 5.27 mV (+-0.55) at 20, 50 and 100 ps
+# The greatest step up to a quarter of the node's period is taken. noise_study with 248 runs and EQ
+# released at 1 ns gave sigma_n at tt_025C_1v80 of 2.88 and 3.01 mV (+-0.35) at 10 and 25 ps, and 2.39
+# at 50 ps, past that quarter; at ss_n40C_1v62 5.08, 4.99 and 5.27 mV (+-0.55) at 20, 50 and 100 ps.
 NOISE_STEPS_PS  = (1, 2, 5, 10, 20, 25, 50, 100)
 NOISE_PERIODS   = 0.25
 DECIDED         = 0.02         # |Q - QB| over VPWR past which noise cannot change a decision

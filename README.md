@@ -39,9 +39,45 @@ A bit is evaluated by holding EQ high (EQB low) for the EVAL width of 6 ns and t
 |---|---|
 | benches/puf_eval.sp | bit, final difference, resolve time (EQ falling to \|Q - QB\| above 80 % of VPWR), supply energy per evaluation, EQ power |
 | benches/two_start.sp | agree: 1 when evaluations from Q = 1 and from Q = 0 resolve to the same bit |
-| benches/puf_offset.sp | offset at the input of inverter B that flips the decision, with no mismatch, by a 22-step bisection |
+| benches/puf_offset.sp | offset at the input of inverter B that flips the decision, with no mismatch, by a 22-step bisection whose runs stop once resolved |
 
-The study `python -m ovoid_seed.study.evaluation` fits the regeneration time constant, states t_res as the 99.9 % quantile, forms the bias (the nominal flip offset over the sigma of the flip offsets across mismatch samples, bound 0.1) and prints the EQ power per bit at each corner. CI runs it with 64 samples; `make study` runs 256 and rewrites the reports under `doc/reports/`, together with the equaliser sizing study.
+### 3.1 Monte Carlo study
+
+The study `python -m ovoid_seed.study.monte_carlo` judges the identity the macro delivers. It runs on the extracted cell (`--cell` names another) over a grid of tt and ss at -40, 25 and 125 C and 1.62, 1.80 and 1.98 V. The reference condition is tt_025C_1v80. Every ngspice session has one thread and its own run folder, and the sessions run side by side on the cores the process may use. It runs the sessions below.
+
+| session | content |
+|---|---|
+| calibration, per condition | the nominal cell's flip offset by bisection, and its resolve times 0.01 to 1 mV beyond it, whose fitted time constant sets how long an evaluation runs |
+| noise, per condition | a noise analysis at the equalised point, white current sources on Q and QB calibrated to its output noise, and the S-curve of the probability of a one against an applied offset in two stages of noisy transients, whose probit width is the effective input-referred noise sigma_n |
+| mismatch, per process and 16 samples | sample k drawn by `setseed k` and `mc_source`, evaluated from Q = 1 and Q = 0 at every condition; from Q = 1 its flip offset is then searched, by moving the offset source 4.5 sigma_n toward the flip point and bisecting in 6 steps where the bit turns |
+| evaluation study | the corners of `signoff/ovoid_cells.toml`, for the bias and t_res per macro size |
+| energy | puf_eval at tt_025C_1v80 and the EVAL width |
+
+The evaluation study also runs alone (`python -m ovoid_seed.study.evaluation`). It bisects each mismatch sample's flip offset in 10 steps over +-200 mV, with `setseed k` before every reset, because ngspice draws the mismatch again at each reset.
+
+A sample's bit at a condition is one with probability Phi(offset / sigma_n), with the offset measured from its own flip point, so the expected flip fraction of one evaluation and of the majority of N evaluations follow by formula. The reference word is the likelier bit at tt_025C_1v80. A sample that keeps its bit at 4.5 sigma_n is taken as certain. An evaluation that has not resolved within the t_res of its condition (the 8 x 8 macro's) counts as unresolved, never as a flip.
+
+The noise sources carry the equaliser's share of the output noise (about 70 % of its variance at tt_025C_1v80) only while EQ is high, scaled by EQ over VPWR, because the equaliser is off once the bit regenerates. They are trrandom sources stepped at the greatest of 1 to 100 ps up to a quarter of the node's period, started at time zero; trnoise repeats no sequence from one session to the next, and trrandom with a delay gives no noise unless the delay is an exact multiple of its step.
+
+The study prints the figures below, each beside its target.
+
+| figure | definition | target |
+|---|---|---|
+| uniformity | fraction of ones of the resolved evaluations at tt_025C_1v80 | 0.5 within 3 binomial sigma of the sample count |
+| uniqueness | mean fractional Hamming distance between words of 64 consecutive samples at tt_025C_1v80 | 0.5 within 3 sigma of its estimate |
+| reliability | expected fraction of bits of the delivered word (majority of N) against the reference word, per condition, with the noiseless and the one-evaluation figures beside it, for every odd N up to 15 | worst at most 5 %, mean at most 2 %, at N = 15 and for the least N |
+| majority count | the least odd N that meets both reliability targets | at most 15 |
+| unresolved | evaluations not resolved within the t_res of their condition | 0 |
+| history | samples whose two starts resolve to different bits at any condition | 0 |
+| energy | supply energy of one evaluation at tt_025C_1v80 | at most 100 fJ |
+| bias | nominal flip offset over the sigma of the flip offsets, evaluation study | at most 0.1 |
+| t_res | per macro, the per-bit quantile 1 - 0.001 / (rows x columns) from the fitted time constant, evaluation study, 2 x 2, 8 x 8 and 64 x 64 | at most 50 ns for the 8 x 8 macro |
+
+Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci`: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. `make study` runs 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, and rewrites `doc/reports/monte_carlo.txt` and `doc/reports/equaliser.txt`.
+
+RESULTS_PLACEHOLDER
+
+The fault `tests/faults/widened_pull_down.patch` widens inverter A's pull-down to 0.84 um in schematic and layout. Its `[[fault]]` in `signoff/ovoid_cells.toml` runs the uniformity test alone at 256 samples (`--uniformity-only`). The patched cell gives 0.418 ones (214 of 512 evaluations), inside the bounds 0.406 to 0.594, so the fault is not caught and stands in `signoff/pending`.
 
 ## 4. Register views
 
@@ -67,7 +103,7 @@ The repository is laid out as follows.
 | src/ovoid_seed/leaves/ | leaf generators and the mirror check |
 | src/ovoid_seed/views/ | LEF, Liberty and Verilog writers |
 | src/ovoid_seed/characterise/ | benches and measurements of clocked cells, the kit Liberty reader and the comparison with dfxtp_1 |
-| src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study and the puf_offset bench command |
+| src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study, the Monte Carlo study with its figures and keyed misses, and the puf_offset bench command |
 | cells/ | hand-written leaf schematics and leaf Verilog models |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
@@ -79,4 +115,4 @@ The repository is laid out as follows.
 
 ## 6. What CI runs
 
-CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole and the evaluation study at 64 samples. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
+CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the widened pull-down fault, and the Monte Carlo study at its CI counts (section 3.1), which includes the evaluation study at 64 samples. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
