@@ -5,7 +5,7 @@ ovoid-seed design review table
 1. Scope
 ========
 
-This table follows every finding of the design review of the architecture (findings R1 to R10), the cases of the second review of the plan (S1 to S4), and the findings made while building the parts (P1 onwards). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status. A row stays open until the test or run that covers it exists and passes. A row whose test belongs to a later part names that part.
+This table follows every finding of the design review of the architecture (findings R1 to R10), the cases of the second review of the plan (S1 to S4), the findings of the review of the changed plan (R11 to R15), and the findings made while building the parts (P1 onwards). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status. A row stays open until the test or run that covers it exists and passes. A row whose test belongs to a later part names that part.
 
 2. Findings of the architecture review
 ======================================
@@ -32,13 +32,13 @@ The findings below come from the design review of the architecture. The fixes ar
      - With a least-size equaliser the equalised cell keeps its previous value at the slow corners.
      - high
      - Equaliser nfet 0.80 um and pfet 0.60 um; inverters at twice the least length (P3). EVAL width 6 ns, the least in 1 ns steps at which two_start holds for 32 samples at both slow corners. The study equaliser (report doc/reports/equaliser.txt) shows the difference left by a full-swing start decaying at every corner.
-     - history spec row of signoff ovoid_cells (two_start, 32 samples at ss_100C_1v60 and ss_n40C_1v60): met, 1 in every sample. The history rate over 1,024 samples belongs to the Monte Carlo study (work order step 3); pending row plan:figure:history_rate.
+     - history spec row of signoff ovoid_cells (two_start, 32 samples at ss_100C_1v60 and ss_n40C_1v60): met, 1 in every sample. History figure of the Monte Carlo study over the whole grid: 0 of 64 samples in the CI run; 21 of 1,024 samples in make study (doc/reports/monte_carlo.txt), 19 of them following their start, 16 at ss_n40C_1v62 and all at 1.62 V, so the 6 ns EVAL width does not erase the start there for every sample. Pending row study:monte_carlo:history:all:1024. tests/test_monte_carlo.py checks the study's history against two_start's agree over the same samples.
      - open
    * - R3
      - The slow corner for evaluation is ss at -40 C, where the pull-ups are in weak inversion and resolution takes up to about 28 ns.
      - high
-     - ss_n40C_1v60 is a corner of ovoid_cells. The study evaluation fits the regeneration time constant at every corner and states t_res as the 99.9 % quantile; unresolved samples fail the resolve_time row and are never dropped.
-     - resolve_time spec row (puf_eval, 32 samples at ss_n40C_1v60): met, 35.3 ns at most. The study evaluation at 64 samples: tau 5.4 ns and t_res 52 ns at ss_n40C_1v60, over the 50 ns budget (pending row plan:figure:t_res). The read bench after the EVAL recovery belongs to the macro.
+     - ss_n40C_1v60 is a corner of ovoid_cells. The evaluation study fits the regeneration time constant at every corner and states t_res per macro (R12); unresolved samples fail the resolve_time row and are never dropped, and the Monte Carlo study counts an evaluation unresolved by the t_res of its condition apart from flips.
+     - resolve_time spec row (puf_eval, 32 samples at ss_n40C_1v60): met, 35.2 ns at most. Evaluation study in the Monte Carlo study: tau 5.38 ns and t_res of the 8 x 8 macro 71.7 ns over 64 samples (CI) and 72.0 ns over 1,024 (make study) at ss_n40C_1v60, over the 50 ns budget (pending rows study:evaluation:t_res_8x8:ss_n40C_1v60:64 and :1024). Unresolved evaluations: 0 of 2,304 (CI), 3 of 36,864 (make study, pending row study:monte_carlo:unresolved:all:1024). The read bench after the EVAL recovery belongs to the macro.
      - open
    * - R4
      - CI cannot end in 60 minutes on 2 cores if the 8 x 8 read port is characterised in CI.
@@ -73,8 +73,8 @@ The findings below come from the design review of the architecture. The fixes ar
    * - R9
      - A 2x pull-down moves the offset by about 0.9 sigma, and a 30-sample uniformity row misses it about half the time.
      - medium
-     - The widened pull-down fault is caught by the study's uniformity test at 256 samples, bounds 0.41 to 0.59.
-     - the widened pull-down fault on every CI run, and a unit test that the bounds at 256 samples exclude 0.22. Part: Monte Carlo study (work order step 3).
+     - The widened pull-down fault (tests/faults/widened_pull_down.patch, inverter A's pull-down at 0.84 um in schematic and layout) runs the study's uniformity test at 256 samples, bounds 0.406 to 0.594, as a [[fault]] of signoff ovoid_cells on every CI run.
+     - The fault is not caught: the patched cell gives 0.418 (214 of 512 evaluations of 256 samples), inside the bounds, because the 0.9 sigma came from the sigma that the old bisection read (P7); with the true sigma of about 21 mV the pull-down moves the offset by about 0.2 sigma. Pending row ovoid_cells:faults:widened_pull_down; the design is not weakened to catch it. tests/test_monte_carlo.py checks that the bounds at 256 samples exclude 0.22 and admit 0.500, the clean cell's fraction in the CI run.
      - open
    * - R10
      - Evaluation energy grows with the EVAL width, because the equalised pair draws crowbar current for the whole pulse, so the 100 fJ budget had no bound.
@@ -101,9 +101,9 @@ The cases below were found by reading the plan and the specification, without si
    * - S1
      - The Monte Carlo study has no noise, so repeated evaluations of one die never differ. A kT/C estimate of 1.7 mV differential against a 20 mV mismatch sigma flips about 2.7 % of bits, more than the 2 % mean reliability target.
      - high
-     - Include noise at EQ release in the flip rate, by repeated transient-noise runs or by combining a simulated noise figure with each sample's offset. The 5 % and 2 % limits stay.
-     - reliability figure of the Monte Carlo study with noise, and a check of the noise figure against kT/C of the extracted node capacitance. Part: Monte Carlo study (work order step 3). Pending row review:noise_in_reliability.
-     - open
+     - The study takes sigma_n at each condition from the S-curve of noisy transients, with sources calibrated to the noise analysis at the equalised point, and each sample's bit as Phi(offset / sigma_n). The 5 % and 2 % limits stay.
+     - Monte Carlo study (make study): sigma_n 2.0 to 5.5 mV over the grid, 2.47 mV at tt_025C_1v80; one evaluation worst 15.7 % and mean 6.6 %. tests/test_monte_carlo.py compares sigma_n times the initial split that an offset is worth (1.02) with kT/C of the extracted Q and QB (1.50 mV at tt_025C_1v80) within a factor of 2, the sampled sources' rms with the noise analysis, and Phi and the majority of three with repeated noisy evaluations of two samples. The reliability targets themselves miss (R11).
+     - closed
    * - S2
      - No CLK pulse width or period limit reaches the block's timing analysis, so a short low phase lets the register load before the bitlines have developed.
      - high
@@ -123,7 +123,53 @@ The cases below were found by reading the plan and the specification, without si
      - read bench with REN changing both ways just after the rising CLK edge. Part: control slice (work order step 5). Pending row review:ren_second_latch.
      - open
 
-4. Findings while building
+4. Findings of the review of the changed plan
+=============================================
+
+The findings below come from the review of the changed plan, which worked cases through the sections changed after the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 24 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R11
+     - A single evaluation cannot meet the reliability targets once noise counts: with sigma_n near 0.3 of the mismatch sigma about one bit in ten differs between two evaluations at tt.
+     - high
+     - The delivered word is the bitwise majority of N evaluations, N at most 15; the study states the delivered figure for every odd N, the one-evaluation figure and the figure without noise beside it.
+     - Monte Carlo study, make study (doc/reports/monte_carlo.txt): no odd N up to 15 meets the targets; at N = 15 worst 13.9 % at tt_n40C_1v62 and mean 4.7 %, and without noise 13.7 % and 4.3 %, so bits that change sides between conditions carry the miss, not noise. CI run at 64 samples: 12.6 % and 4.5 %. Pending rows study:monte_carlo:reliability_worst, reliability_mean and majority_count at 64 and 1,024. Sizing the cell against it is the candidate study's.
+     - open
+   * - R12
+     - t_res as a per-bit 99.9 % quantile leaves 6.2 % of 8 x 8 macros with a bit unresolved when the wait ends.
+     - high
+     - t_res is the per-bit quantile 1 - 0.001 / (rows x columns), stated for 2 x 2, 8 x 8 and 64 x 64.
+     - Evaluation study, make study: 57.1, 72.0 and 94.4 ns at ss_n40C_1v60; the 8 x 8 figure misses its 50 ns budget (R3). Each Monte Carlo evaluation waits its condition's 8 x 8 t_res; 3 of 36,864 did not resolve by it. tests/test_evaluation.py: macro quantile, a t_res just past its budget, and the tau ln 64 step from 8 x 8 to 64 x 64.
+     - open
+   * - R13
+     - A read latched just before STBY rises keeps its word line up through standby and loads an undefined word at wake.
+     - high
+     - STBY clears both REN latches, holds every word line low and turns the precharge on.
+     - control-slice bench and the macro's retention bench. Part: control slice (work order step 5). Pending row review:standby_clears_ren.
+     - open
+   * - R14
+     - One pending key cannot serve two sample counts, so CI fails on a stale row or the full study's miss is unlisted.
+     - medium
+     - Study keys study:STUDY:FIGURE:WHERE:COUNT name the count they were judged at; a run fails on an unlisted miss and on a row of a study and count it judged that does not miss.
+     - tests/test_keys.py: an unlisted miss fails, a listed row with no miss fails, a row of a figure the run does not know fails, a figure that misses at 64 and not at 1,024 needs exactly its own key, a garbled row fails. CI judges the 64 and 256 sample keys, make study the 1,024 keys.
+     - closed
+   * - R15
+     - EVAL width and recovery as Liberty constraints fail the arcs check, because the nominal netlist resolves in about 2 ns at tt.
+     - medium
+     - t_eq and t_res are datasheet figures held by spec rows under mismatch and by the glue logic's cycle counts, which the block's testbench checks.
+     - puf_eval and two_start rows of signoff ovoid_cells: met. The block testbench's cycle-count check belongs to the block (work order step 7). Pending row review:eval_cycle_counts.
+     - open
+
+5. Findings while building
 ==========================
 
 The findings below were made while drawing the parts.
@@ -174,3 +220,45 @@ The findings below were made while drawing the parts.
      - Each pulse width is searched loading a 1 and loading a 0, and the greater is written.
      - arcs check of signoff ovoid_cells (pulse items at every corner): met.
      - closed
+   * - P7
+     - ngspice draws the mismatch again at every reset and mc_source in the project's own runs. The evaluation study's bisection altered the offset and reset at each step, so each step judged another cell, and the study read a flip-offset sigma of 12.4 to 12.9 mV where the cells have 20 to 23 mV.
+     - high
+     - setseed k before every reset of sample k, which draws the same devices again. The Monte Carlo study's mismatch sessions set each condition by alter and option temp, so a sample needs one reset a start.
+     - tests/test_evaluation.py: the mismatch deck sets the sample's seed before every reset. tests/test_monte_carlo.py: sample k draws the same shifts at tt and ss and other shifts for other seeds, and the study's searched offsets agree with the evaluation study's bisection within 0.6 mV. signoff's 64-sample uniformity row reads 29 of 64 at tt_025C_1v80, the count of the evaluation study over the same seeds.
+     - closed
+   * - P8
+     - trnoise gives a different sequence in every session, seed or not, so noisy runs could not be repeated. trrandom repeats with setseed, but gives no noise at all when its delay is not an exact multiple of its step (0.5 ns at 15 ps, 6.05 ns at 5 ps).
+     - high
+     - The noise sources are trrandom from time zero, and a noise session fails when its runs at one offset with different seeds give one resolve time.
+     - the guard in every noise session of the study; tests/test_monte_carlo.py compares the rms of Q - QB under the sampled sources with the noise analysis.
+     - closed
+   * - P9
+     - The offset read from one evaluation's resolve time through the nominal cell's resolve times is off by a factor of up to 2.3 at tt_025C_1v80 and up to 6 at tt_n40C_1v62 (a sample bisected at 29.6 mV read as 4.9 mV), because each sample regenerates at its own rate and its release kick differs.
+     - high
+     - The study searches each sample's flip offset at each condition with the offset source (4.5 sigma_n toward the flip point, then 6 bisection steps), and fits the spread for t_res as a normal known within that bound and by its side beyond.
+     - tests/test_monte_carlo.py: searched offsets against the evaluation study's bisection within 0.6 mV and far samples beyond the bound; tests/test_figures.py: the censored fit against a known normal and in both senses.
+     - closed
+   * - P10
+     - About 70 % of the output noise variance at the equalised point comes from the equaliser (1.07 of 1.32 mV from its nfet at tt_025C_1v80), which is off once the bit regenerates. Sources calibrated to all of it gave sigma_n of 4.5 to 4.7 mV at tt, against 2.5 mV with that share switched off at release.
+     - high
+     - The equaliser devices' share, read from the noise analysis per device, drives a second pair of sources scaled by EQ over VPWR.
+     - tests/test_monte_carlo.py: sigma_n times the split gain against kT/C within a factor of 2; the share is checked to add up with the other devices' parts to the total within 1 %.
+     - closed
+   * - P11
+     - A behavioural source fed by trrandom's bare steps stops the transient with a time step too small.
+     - medium
+     - The equaliser's unit source drives 1 ohm with a capacitor of 0.3 of the step.
+     - every noise session of the study; a stopped run fails its echo check.
+     - closed
+   * - P12
+     - test_crossing_is_the_only_asymmetry checked only that some asymmetry exists, so a one-sided device change outside the crossing passed it.
+     - low
+     - The test also requires every asymmetric layer to be a layer of the crossing.
+     - tests/test_bit_tg.py; it fails on the layout of the widened pull-down fault (diffusion, poly and nsdm asymmetric).
+     - closed
+   * - P13
+     - The S-curve at CI counts (76 runs a condition) gives sigma_n to about 25 %: 4.67 +- 1.02 mV at tt_025C_1v80 against 2.47 +- 0.25 mV from 248 runs.
+     - low
+     - None at CI counts, which the CI time allows; make study runs 248 runs a condition and its report is the reference for the noise figures.
+     - doc/reports/monte_carlo.txt (make study).
+     - open

@@ -54,7 +54,7 @@ def test_a_run_that_ends_below_the_threshold_is_unresolved():
     ("", "0 times"),
     (echo("e_1", 1e-9, 2e-9, 0.1, 0.9, 1) * 2, "2 times"),
     ("e_1 = 1e-9 2e-9 0.1 nan-ish 1\n", "not five numbers"),
-    ("e_1 = 1e-9 2e-9 0.1\n", "0 times"),
+    ("e_1 = 1e-9 2e-9 0.1\n", "not five numbers"),
     (echo("e_1", 2e-9, 2e-9, 0.1, 0.9, 1), "do not advance"),
     (echo("e_1", 1e-9, 2e-9, 0.85, 0.9, 1), "before its last step"),
 ])

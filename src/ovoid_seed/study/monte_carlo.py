@@ -299,15 +299,29 @@ class Outcome:
     resolve_ns: float | None    # from the EQ fall, or None when the run ended first
 
 
-def outcome(text: str, label: str, threshold: float, start_ns: float) -> Outcome:
-    """The echoed points of one transient, with the crossing of the threshold interpolated."""
-    found = re.findall(rf"^{re.escape(label)} = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
+def echoes(text: str) -> dict[str, list[str]]:
+    """Every line 'label = values' that ngspice printed, by label, read in one pass."""
+    found: dict[str, list[str]] = {}
+    for label, values in re.findall(r"^(\S+) = (.*?)\s*$", text, re.M):
+        found.setdefault(label, []).append(values)
+    return found
+
+
+def outcome(text: str | dict[str, list[str]], label: str, threshold: float, start_ns: float) -> Outcome:
+    """The echoed points of one transient, with the crossing of the threshold interpolated.
+
+    text is what ngspice printed, or its echoes when many labels are read.
+    """
+    found = (echoes(text) if isinstance(text, str) else text).get(label, [])
     if len(found) != 1:
         raise SimulationError(f"ngspice printed {label} {len(found)} times")
+    values = found[0].split()
     try:
-        t1, t2, r1, r2, last = (float(value) for value in found[0])
+        if len(values) != 5:
+            raise ValueError
+        t1, t2, r1, r2, last = (float(value) for value in values)
     except ValueError:
-        raise SimulationError(f"ngspice printed {label} = {' '.join(found[0])!r}, which is not five numbers") from None
+        raise SimulationError(f"ngspice printed {label} = {found[0]!r}, which is not five numbers") from None
     if not t2 > t1 or not all(math.isfinite(v) for v in (r1, r2, last)):
         raise SimulationError(f"{label}: the last two points {t1} and {t2} s do not advance")
     decision = 1 if last > 0 else 0
@@ -366,8 +380,8 @@ def calibration_deck(cell: str, netlist: str, where: Corner) -> str:
 
 def calibrate(cell: str, netlist: str, where: Corner, out: Path) -> Calibrated:
     """Nominal flip offset and resolve times beyond it on both sides, at one condition."""
-    text = run(calibration_deck(cell, netlist, where), out / "calibration" / where.name, "calibration")
-    flip = evaluation.echoed(text, "flip")
+    printed = run(calibration_deck(cell, netlist, where), out / "calibration" / where.name, "calibration")
+    flip, text = evaluation.echoed(printed, "flip"), echoes(printed)
     sides = {}
     for sign, side in ((1, "plus"), (-1, "minus")):
         times = []
@@ -416,9 +430,9 @@ def mismatch_deck(cell: str, netlist: str, process: str, samples: range, conditi
     return deck_head(cell, netlist, process, True) + "\n".join(lines) + "\n"
 
 
-def searched(text: str, label: str, decision: int, bound_mv: float) -> float | None:
+def searched(text: str | dict[str, list[str]], label: str, decision: int, bound_mv: float) -> float | None:
     """Offset from the flip point in mV, positive toward Q = 1, or None beyond the bound."""
-    found = re.findall(rf"^{re.escape(label)} = (\S+)\s*$", text, re.M)
+    found = (echoes(text) if isinstance(text, str) else text).get(label, [])
     if len(found) != 1:
         raise SimulationError(f"ngspice printed {label} {len(found)} times")
     if found[0] == "far":
@@ -443,7 +457,7 @@ def mismatch_session(cell: str, netlist: str, process: str, samples: range, cond
                      windows: dict[str, float], out: Path, bounds: dict[str, float] | None = None) -> Session:
     """Outcomes of the samples at the conditions from both starts, and with bounds their flip offsets."""
     folder = out / "mismatch" / f"{process}_{samples.start}_{conditions[0].name}_{len(conditions)}"
-    text = run(mismatch_deck(cell, netlist, process, samples, conditions, windows, bounds), folder, "evaluation")
+    text = echoes(run(mismatch_deck(cell, netlist, process, samples, conditions, windows, bounds), folder, "evaluation"))
     outcomes = {(where.name, sample, q_start): outcome(text, f"e_{sample}_{where.name}_{q_start}", RESOLVED, eq_fall_ns())
                 for sample in samples for where in conditions for q_start in (1, 0)}
     if not bounds:
@@ -543,7 +557,7 @@ def s_curve_deck(cell: str, netlist: str, where: Corner, noise: NoiseResult, off
 def noisy_runs(cell: str, netlist: str, where: Corner, noise: NoiseResult, offsets_mv: list[float],
                first_seed: int, window_ns: float, folder: Path) -> list[tuple[float, int, bool]]:
     """(applied offset, decision, reached the decided level) of each noisy run."""
-    text = run(s_curve_deck(cell, netlist, where, noise, offsets_mv, first_seed, window_ns), folder, "noise")
+    text = echoes(run(s_curve_deck(cell, netlist, where, noise, offsets_mv, first_seed, window_ns), folder, "noise"))
     start = NOISE_RELEASE_NS + T_EDGE_NS / 2
     results, traces = [], {}
     for k, offset in enumerate(offsets_mv):
@@ -604,7 +618,8 @@ def noisy_evaluation_deck(cell: str, netlist: str, where: Corner, noise: NoiseRe
 def noisy_evaluations(cell: str, netlist: str, where: Corner, noise: NoiseResult, sample: int, count: int,
                       first_seed: int, window_ns: float, folder: Path) -> list[int]:
     """Decisions of repeated noisy evaluations of one mismatch sample."""
-    text = run(noisy_evaluation_deck(cell, netlist, where, noise, sample, count, first_seed, window_ns), folder, "noise")
+    text = echoes(run(noisy_evaluation_deck(cell, netlist, where, noise, sample, count, first_seed, window_ns), folder,
+                      "noise"))
     results = [outcome(text, f"n_{k}", DECIDED, eq_fall_ns()) for k in range(count)]
     if count > 1 and len({result.resolve_ns for result in results}) == 1:
         raise StudyError(f"{where.name}: evaluations with different noise seeds gave one resolve time, "
@@ -775,22 +790,23 @@ def study(settings: Settings) -> tuple[list[str], list[Judged]]:
         raise StudyError(f"the grid has no reference condition {REFERENCE}")
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=cores()) as pool:
-        # calibration, evaluation study sessions and energy first
+        # calibration and energy first
         calibrations = {where.name: pool.submit(calibrate, settings.cell, settings.netlist, where, settings.out)
                         for where in conditions}
-        corners = evaluation.corners_of(settings.limits)
-        gathered = evaluation.submit_corners(pool, corners, settings.netlist, settings.evaluation,
-                                             settings.out / "evaluation", settings.cell)
         energy = pool.submit(evaluation.evaluation_energy_fj, corner(REFERENCE), settings.netlist,
                              EVAL_WIDTH_NS.value, settings.out / "energy", settings.cell)
         calibrated = {name: future.result() for name, future in calibrations.items()}
         windows = {name: item.window_ns for name, item in calibrated.items()}
 
-        # then noise, which sets the search bound of the mismatch sessions
+        # noise sets the search bound of the mismatch sessions, so it is queued ahead of
+        # the sessions that need no bound
         noises = {name: pool.submit(noise_study, settings.cell, settings.netlist, calibrated[name],
                                     settings.repeats, settings.out) for name in reversed(names)}
         extra = reference_outcomes(pool, settings, FIRST_SEED + settings.samples, FIRST_SEED + settings.reference - 1,
                                    calibrated[REFERENCE]) if settings.reference > settings.samples else []
+        corners = evaluation.corners_of(settings.limits)
+        gathered = evaluation.submit_corners(pool, corners, settings.netlist, settings.evaluation,
+                                             settings.out / "evaluation", settings.cell)
         noise = {name: future.result() for name, future in noises.items()}
         bounds = {name: search_bound(item.curve.sigma_mv) for name, item in noise.items()}
         sessions = []

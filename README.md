@@ -75,7 +75,37 @@ The study prints the figures below, each beside its target.
 
 Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci`: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. `make study` runs 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, and rewrites `doc/reports/monte_carlo.txt` and `doc/reports/equaliser.txt`.
 
-RESULTS_PLACEHOLDER
+### 3.2 Results
+
+The table below gives the figures of the CI run (`make study-ci` in `.ci/run` on a clean clone under `taskset -c 0,1`) and of `make study` (`doc/reports/monte_carlo.txt`). Reliability is the expected share of bits against the reference word.
+
+| figure | CI counts (64 over the grid, 256 at tt_025C_1v80) | make study (1,024) | target |
+|---|---|---|---|
+| uniformity | 0.500 (256 of 512) | 0.525 (1,076 of 2,048) | 0.406 to 0.594; 0.453 to 0.547 |
+| uniqueness | 0.495 over 4 words | 0.502 over 16 words | 0.5 within 0.077; within 0.017 |
+| reliability, majority of 15, worst | 12.6 % (tt_n40C_1v62) | 13.9 % (tt_n40C_1v62) | 5 % |
+| reliability, majority of 15, mean | 4.5 % | 4.7 % | 2 % |
+| reliability, one evaluation, worst and mean | 14.6 % and 6.6 % | 15.7 % and 6.6 % | |
+| reliability without noise, worst and mean | 14.1 % and 4.1 % | 13.7 % and 4.3 % | |
+| least majority count N | none up to 15 | none up to 15 | at most 15 |
+| sigma_n over the grid | 2.2 to 5.8 mV | 2.0 to 5.5 mV (2.47 at tt_025C_1v80) | |
+| unresolved | 0 of 2,304 | 3 of 36,864 | 0 |
+| history | 0 of 64 samples | 21 of 1,024 (16 at ss_n40C_1v62) | 0 |
+| energy of one evaluation | 64.65 fJ | 64.65 fJ | at most 100 fJ |
+| bias, worst corner | 0.014 (ss_n40C_1v60) | 0.015 (ss_n40C_1v60) | at most 0.1 |
+| t_res at ss_n40C_1v60, 2 x 2, 8 x 8, 64 x 64 | 56.7, 71.7, 94.0 ns | 57.1, 72.0, 94.4 ns | 8 x 8 at most 50 ns |
+
+Bits that change sides between conditions carry the worst condition: without noise 13.7 % of bits at tt_n40C_1v62 already differ from the reference word, and the majority of 15 evaluations can remove only the noise. Each miss is a keyed row of `signoff/pending`. The CI noise figures rest on 76 noisy runs a condition and are good to about 25 % (4.67 +- 1.02 mV at tt_025C_1v80 against 2.47 +- 0.25 mV from 248 runs), so the figures of `make study` are the reference.
+
+The table below gives the speed of both runs, from the reports' own counts of ngspice CPU time.
+
+| run | wall | ngspice CPU s | CPU s per mismatch evaluation |
+|---|---|---|---|
+| CI counts, 2 cores | 414 s (stage 420 s) | 740 (bisection 233, evaluations 267, noise 194, calibration 45, energy 1) | 0.099 |
+| make study, 1,024 samples | FULL_WALL | FULL_CPU | FULL_EACH |
+
+The CPU time of the mismatch sessions includes the flip-offset search and is divided over the evaluations from both starts.
+
 
 The fault `tests/faults/widened_pull_down.patch` widens inverter A's pull-down to 0.84 um in schematic and layout. Its `[[fault]]` in `signoff/ovoid_cells.toml` runs the uniformity test alone at 256 samples (`--uniformity-only`). The patched cell gives 0.418 ones (214 of 512 evaluations), inside the bounds 0.406 to 0.594, so the fault is not caught and stands in `signoff/pending`.
 
