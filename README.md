@@ -101,7 +101,7 @@ The table below gives the speed of both runs, from the reports' own counts of ng
 
 | run | wall | ngspice CPU s | CPU s per mismatch evaluation |
 |---|---|---|---|
-| CI counts, 2 cores | 414 s (stage 420 s) | 740 (bisection 233, evaluations 267, noise 194, calibration 45, energy 1) | 0.099 |
+| CI counts, 2 cores | 399 s (stage 405 s) | 764 (bisection 214, evaluations 309, noise 197, calibration 43, energy 1) | 0.115 |
 | make study, 1,024 samples, 8 cores | 1,211 s (24 min 54 s with the views and the equaliser study) | 9,202 (bisection 3,218, evaluations 5,245, noise 693, calibration 45, energy 1) | 0.142 |
 
 The CPU time of the mismatch sessions includes the flip-offset search and is divided over the evaluations from both starts.
