@@ -153,12 +153,6 @@ def test_bad_s_curve_fails(points, message):
 
 
 # ------------------------------------------------------------------ calibration
-def test_calibration_time_constant_from_the_two_least_offsets():
-    deltas = (0.01, 0.1, 1.0)
-    table = Calibration(deltas, tuple(1.6 - 0.2 * math.log(d) for d in deltas))
-    assert table.tau_ns == pytest.approx(0.2)
-
-
 @pytest.mark.parametrize("deltas, times, message", [
     ((0.1, 1.0, 10.0), (2.0, 2.5, 1.0), "do not fall"),
     ((0.1, 1.0), (2.0, 1.5), "three or more"),

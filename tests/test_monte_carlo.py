@@ -11,7 +11,7 @@ import pytest
 from ovoid_seed.study import evaluation
 from ovoid_seed.study import monte_carlo as mc
 from ovoid_seed.study.evaluation import StudyError
-from ovoid_seed.study.figures import Calibration, majority_probability, one_probability
+from ovoid_seed.study.figures import majority_probability, one_probability
 from ovoid_seed.study.ngspice import SimulationError, corner, cores, fet_models, measure, run
 
 ROOT = Path(__file__).parents[1]
@@ -121,9 +121,7 @@ def test_noise_sources_follow_eq():
 
 # ------------------------------------------------------------------ figures from outcomes
 def calibrated(where="tt_025C_1v80", tau=0.2, t0=1.6):
-    deltas = (0.01, 0.1, 1.0)
-    side = Calibration(deltas, tuple(t0 - tau * math.log(d) for d in deltas))
-    return mc.Calibrated(corner(where), -0.1, side, side, tau, t0)
+    return mc.Calibrated(corner(where), -0.1, tau, t0)
 
 
 def outcomes_for(name, offsets, tau=0.2, t0=1.6):

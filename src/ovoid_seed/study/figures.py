@@ -219,12 +219,6 @@ class Calibration:
         if any(later >= earlier for earlier, later in zip(self.times_ns, self.times_ns[1:])):
             raise FigureError(f"resolve times {self.times_ns} ns do not fall as the offset grows")
 
-    @property
-    def tau_ns(self) -> float:
-        """Regeneration time constant from the two least offsets."""
-        (d0, d1), (t0, t1) = self.deltas_mv[:2], self.times_ns[:2]
-        return (t0 - t1) / math.log(d1 / d0)
-
 
 # ==============================================================================
 # spread of offsets known within a bound

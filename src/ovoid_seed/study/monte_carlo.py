@@ -340,8 +340,6 @@ def outcome(text: str | dict[str, list[str]], label: str, threshold: float, star
 class Calibrated:
     where:   Corner
     flip_mv: float
-    plus:    Calibration
-    minus:   Calibration
     tau_ns:  float
     t0_ns:   float
 
@@ -351,12 +349,13 @@ class Calibrated:
         return eq_fall_ns() + self.t0_ns - self.tau_ns * math.log(WINDOW_FLOOR_MV)
 
 
-def bisection_lines(where: Corner, steps: int, range_mv: float, window_ns: float, label: str) -> list[str]:
-    """Bisection of the nominal flip offset, echoing it in mV as label, or 'unbracketed'."""
-    def decide(value: str) -> list[str]:
-        return setting(where, 1, value) + [f"stop when v(decided) > {RESOLVED}", f"tran {STEP_PS}p {window_ns}n",
-                                           "let split = v(xdut.q) - v(xdut.qb)", "let sign = split[length(split) - 1]"]
-    low, high = -range_mv / 1000, range_mv / 1000
+def bisection_lines(decide, low: float, high: float, steps: int, label: str) -> list[str]:
+    """Bisection between low and high, echoing the point where the sign turns in thousandths as label.
+
+    decide(value) gives the lines of one run at value that leave the sign of
+    Q - QB in the vector sign. 'unbracketed' is echoed when low does not give
+    a negative sign or high a positive one.
+    """
     lines = [f"set low = {low}", f"set high = {high}"]
     lines += decide("$low") + ["if sign gt 0", f'  echo "{label} = unbracketed"', "end", "destroy all", "delete all"]
     lines += decide("$high") + ["if sign lt 0", f'  echo "{label} = unbracketed"', "end", "destroy all", "delete all"]
@@ -368,7 +367,11 @@ def bisection_lines(where: Corner, steps: int, range_mv: float, window_ns: float
 
 
 def calibration_deck(cell: str, netlist: str, where: Corner) -> str:
-    lines = [".control", "set noaskquit"] + bisection_lines(where, CAL_STEPS, CAL_RANGE_MV, CAL_WINDOW_NS, "flip")
+    def decide(value: str) -> list[str]:
+        return setting(where, 1, value) + [f"stop when v(decided) > {RESOLVED}", f"tran {STEP_PS}p {CAL_WINDOW_NS}n",
+                                           "let split = v(xdut.q) - v(xdut.qb)", "let sign = split[length(split) - 1]"]
+    bound = CAL_RANGE_MV / 1000
+    lines = [".control", "set noaskquit"] + bisection_lines(decide, -bound, bound, CAL_STEPS, "flip")
     lines.append('set flip = "$&found"')
     for sign, side in ((1, "plus"), (-1, "minus")):
         for k, delta in enumerate(CAL_DELTAS_MV):
@@ -397,7 +400,7 @@ def calibrate(cell: str, netlist: str, where: Corner, out: Path) -> Calibrated:
             raise StudyError(f"{where.name}, {side} side: {error}") from None
     points = [(d, t) for side in sides.values() for d, t in zip(side.deltas_mv, side.times_ns)]
     tau, t0 = fit_time_constant([d for d, _ in points], [t for _, t in points])
-    return Calibrated(where, flip, sides["plus"], sides["minus"], tau, t0)
+    return Calibrated(where, flip, tau, t0)
 
 
 # ==============================================================================
@@ -642,15 +645,8 @@ def split_deck(cell: str, netlist: str, where: Corner, flip_mv: float, beyond_mv
         return [f"alterparam split = {value}"] + setting(where, 1, f"{applied:.9g}") + [
             f"stop when v(decided) > {RESOLVED}", f"tran {STEP_PS}p {CAL_WINDOW_NS}n",
             "let difference = v(xdut.q) - v(xdut.qb)", "let sign = difference[length(difference) - 1]"]
-    low, high = -4 * beyond_mv / 1000, 0.0
-    lines = [".control", "set noaskquit", f"set low = {low}", f"set high = {high}"]
-    lines += decide("$low") + ["if sign gt 0", '  echo "split = unbracketed"', "end", "destroy all", "delete all"]
-    lines += decide("$high") + ["if sign lt 0", '  echo "split = unbracketed"', "end", "destroy all", "delete all"]
-    lines += [f"repeat {CAL_STEPS}", "let middle = ($low + $high) / 2", 'set middle = "$&middle"']
-    lines += decide("$middle") + ["if sign gt 0", "  set high = $middle", "else", "  set low = $middle", "end",
-                                  "destroy all", "delete all", "end",
-                                  "let found = 1000 * ($low + $high) / 2", 'echo "split = $&found"', ".endc", ".end"]
-    return head + "\n".join(lines) + "\n"
+    lines = [".control", "set noaskquit"] + bisection_lines(decide, -4 * beyond_mv / 1000, 0.0, CAL_STEPS, "split")
+    return head + "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def split_gain(cell: str, netlist: str, where: Corner, flip_mv: float, equalised_v: float, folder: Path,
@@ -880,14 +876,14 @@ def report(settings: Settings, conditions: list[Corner], calibrated: dict[str, C
         item = figures[where.name]
         lines.append(f"{where.name:<14} {100 * item.flips / item.judged:>9.2f} "
                      + " ".join(f"{100 * item.delivered[c]:>7.2f}" for c in counts))
-    worst, mean = {}, {}
+    worst, mean, worst_at = {}, {}, {}
     for count in counts:
-        name, worst[count], mean[count] = worst_and_mean({w.name: figures[w.name].delivered[count] for w in conditions})
+        worst_at[count], worst[count], mean[count] = worst_and_mean(
+            {w.name: figures[w.name].delivered[count] for w in conditions})
     noiseless = {w.name: figures[w.name].flips / figures[w.name].judged for w in conditions}
     noiseless_worst, noiseless_value, noiseless_mean = worst_and_mean(noiseless)
     least = least_majority(worst, mean, WORST_LIMIT, MEAN_LIMIT)
-    worst_name = worst_and_mean({w.name: figures[w.name].delivered[MAJORITY_MAX] for w in conditions})[0]
-    native_name = worst_and_mean({w.name: figures[w.name].delivered[1] for w in conditions})[0]
+    worst_name, native_name = worst_at[MAJORITY_MAX], worst_at[1]
     lines.append(f"{'worst':<14} {100 * noiseless_value:>9.2f} " + " ".join(f"{100 * worst[c]:>7.2f}" for c in counts))
     lines.append(f"{'mean':<14} {100 * noiseless_mean:>9.2f} " + " ".join(f"{100 * mean[c]:>7.2f}" for c in counts))
     lines.append(f"# worst condition: {noiseless_worst} without noise, {native_name} for one evaluation, "
