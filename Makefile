@@ -6,7 +6,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV          := .venv
 PYTHON        := $(VENV)/bin/python
 CONFIGS       := signoff/ovoid_cells.toml
-LEAVES        := ovoid_bit_tg ovoid_dff_tg ovoid_dff_tg_stack
+LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack
 
 # stage timer: prints the wall time of one recipe line
 define timed
@@ -76,10 +76,14 @@ test: views
 
 # ------------------------------------------------------------------ studies
 # The Monte Carlo study runs the evaluation study's sessions too. Every miss it
-# prints carries a key with its sample count, which must have a row in
+# prints carries a key with its cell and sample count, which must have a row in
 # signoff/pending, and a row at a count it judged must miss; otherwise it exits 1.
+# CI studies the macro's bit cell, the one that the rule table names; make study
+# studies every candidate and writes the selection report.
 STUDY_CI   := --samples 64 --reference-samples 256 --noise-repeats 4,6
 STUDY_FULL := --samples 1024 --reference-samples 1024 --noise-repeats 8,24
+CANDIDATES := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi
+FULL_RUN   := make study (1,024 samples over the grid and at tt_025C_1v80, noise repeats 8 and 24)
 
 study-ci: views
 	mkdir -p build/study
@@ -87,12 +91,18 @@ study-ci: views
 	    status=$$?; cat build/study/monte_carlo.txt; exit $$status
 
 study: views
-	mkdir -p doc/reports build/study
+	mkdir -p doc/reports build/study/full
 	$(PYTHON) -m ovoid_seed.study.equaliser > build/study/equaliser.txt
-	$(PYTHON) -m ovoid_seed.study.monte_carlo $(STUDY_FULL) --out build/study/monte_carlo_full \
-	    > build/study/monte_carlo_full.txt; status=$$?; cat build/study/monte_carlo_full.txt; \
-	    mv build/study/equaliser.txt doc/reports/equaliser.txt; \
-	    mv build/study/monte_carlo_full.txt doc/reports/monte_carlo.txt; exit $$status
+	mv build/study/equaliser.txt doc/reports/equaliser.txt
+	@status=0; for cell in $(CANDIDATES); do \
+	    $(PYTHON) -m ovoid_seed.study.monte_carlo $(STUDY_FULL) --cell $$cell --out build/study/full/$$cell \
+	        > build/study/full/$$cell.txt || status=1; \
+	    cat build/study/full/$$cell.txt; \
+	    cp build/study/full/$$cell.txt doc/reports/monte_carlo_$${cell#ovoid_}.txt; \
+	done; \
+	$(PYTHON) -m ovoid_seed.study.candidates $(foreach cell,$(CANDIDATES),build/study/full/$(cell)/figures.json) \
+	    --run "$(FULL_RUN)" --report doc/reports/candidates.txt || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

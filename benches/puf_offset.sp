@@ -31,13 +31,13 @@ Bdecided DECIDED 0 V = time > {t_fall + t_edge} ? abs(v(xdut.q) - v(xdut.qb)) / 
 .tran 10p {t_end}
 
 * ---------------------------------------------------------------- bisection
-* A positive offset favours Q = 1. The bracket of +-200 mV must hold the flip, and
-* 22 steps narrow it to 0.1 uV. The decision is the sign of Q - QB where the run
+* A positive offset favours Q = 1. The bracket of +-500 mV must hold the flip (the gate-diffusion-input
+* cell's offsets at this input reached 200 mV over 64 samples), and 24 steps narrow it to 0.1 uV. The decision is the sign of Q - QB where the run
 * stopped. reset clears the stop, so it is set again before every run.
 .control
 set noaskquit
-set low = -0.2
-set high = 0.2
+set low = -0.5
+set high = 0.5
 alterparam offset = $low
 reset
 stop when v(decided) > 0.8
@@ -58,7 +58,7 @@ if d[length(d) - 1] lt 0
 end
 destroy all
 delete all
-repeat 22
+repeat 24
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam offset = $middle

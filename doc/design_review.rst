@@ -5,7 +5,7 @@ ovoid-seed design review table
 1. Scope
 ========
 
-This table follows every finding of the design review of the architecture (findings R1 to R10), the cases of the second review of the plan (S1 to S4), the findings of the review of the changed plan (R11 to R15), and the findings made while building the parts (P1 onwards). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status. A row stays open until the test or run that covers it exists and passes. A row whose test belongs to a later part names that part.
+This table follows every finding of the design review of the architecture (findings R1 to R10), the cases of the second review of the plan (S1 to S4), the findings of the review of the changed plan (R11 to R15), the findings made while building the parts (P1 onwards), and the choice of the bit cell with the review of the plan change that it brought (V1 onwards). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status. A row stays open until the test or run that covers it exists and passes. A row whose test belongs to a later part names that part.
 
 2. Findings of the architecture review
 ======================================
@@ -260,5 +260,170 @@ The findings below were made while drawing the parts.
      - The S-curve at CI counts (76 runs a condition) gives sigma_n to about 25 %: 4.67 +- 1.02 mV at tt_025C_1v80 against 2.47 +- 0.25 mV from 248 runs.
      - low
      - None at CI counts, which the CI time allows; make study runs 248 runs a condition and its report is the reference for the noise figures.
-     - doc/reports/monte_carlo.txt (make study).
+     - doc/reports/monte_carlo_bit_tg.txt (make study).
+     - open
+   * - P14
+     - The pass-transistor candidate drawn with the transmission-gate cell's node names passes a high level through an nfet only to VPWR less a threshold, so Q never reached the resolve threshold of 80 % of VPWR (the calibration at +0.01 mV did not resolve at any of four conditions, schematic) and its read stack would see a weak high.
+     - high
+     - The inverters of ovoid_bit_pt drive Q and QB directly, at full swing, where the read stacks and the equaliser sit; the pass devices feed the inverter inputs DA and DB, which cross the centre line.
+     - puf_eval_pt resolve_time_pt row of signoff ovoid_cells and the Monte Carlo study of ovoid_bit_pt (no unresolved evaluation).
+     - closed
+   * - P15
+     - The gate-diffusion-input cell's flip offsets at the input of inverter B have a sigma near 90 mV, and sample 54 flips beyond the bracket of +-200 mV of the evaluation study at all three corners (schematic).
+     - medium
+     - The bracket of puf_offset and the evaluation study is +-500 mV, bisected in 24 steps (nominal) and 11 steps (samples).
+     - The evaluation study of ovoid_bit_gdi at 64 and 1,024 samples: every sample bracketed.
+     - closed
+   * - P16
+     - A search bound of 4.5 sigma_n holds too few samples when sigma_n is a small part of the mismatch sigma: one sample of 64 at ss_n40C_1v62 for ovoid_bit_gdi, so the spread of the offsets could not be fitted.
+     - medium
+     - The bound is at least 12 mV, and the bisection within it continues to sigma_n / 8. The censored fit moves its window of sigma by its own span, twice at most, when the best lies at its edge.
+     - tests/test_monte_carlo.py (floor and steps, just past each), tests/test_figures.py (a sigma of 40 mV recovered from a bound of 3 mV; a sigma beyond every window fails).
+     - closed
+   * - P17
+     - The censored fit took 0 x log(0) as nan where a side held no sample and its probability underflowed, and the grid search then read the first nan as its best, reporting a sigma at the edge of its search (pass-transistor cell at tt_125C_1v62, schematic).
+     - medium
+     - A side with no sample adds nothing to the likelihood, and the sides use the logarithm of the normal distribution, which keeps far tails finite.
+     - tests/test_figures.py: a fit with an empty side recovers its normal.
+     - closed
+   * - P18
+     - The gate-diffusion-input cell resolves with a tau near 20 ps. At the 50 ps time step its calibration's resolve times did not fall as the offset grew (tt_025C_1v98, schematic).
+     - medium
+     - The calibration runs at a 5 ps step.
+     - The calibration of every candidate at every condition in the Monte Carlo study (it fails on resolve times that do not fall).
+     - closed
+   * - P19
+     - Without a reset between runs, ngspice now and then interrupts a transient at its first point after a stopped one. Two such runs in about 15,000 left a run of one point, which the search would have read as the start's decision.
+     - high
+     - A transient of the Monte Carlo study that ends with fewer than three points is run again once; the echo of a run that still has one point fails to parse, so the study stops.
+     - The Monte Carlo studies of all three candidates at 256 and 1,024 samples ran through.
+     - closed
+   * - P20
+     - The gate-diffusion-input cell's pull-downs conduct only with EQ low, so its DC point with EQ high holds both nodes at VPWR, where a noise analysis sees no decision.
+     - high
+     - Where a pull-down takes its source from EQ, the noise analysis holds EQ at 0 with EQB low and the equaliser on: the pair sits at its trip point, through which it passes as it decides. This is an approximation of the noise of a strobed decision, stated in the report.
+     - tests/test_monte_carlo.py: only the gate-diffusion-input cell pulls down to EQ, and its noise deck holds EQ low and the equaliser on. The design review of the changed plan (section 6) examined the approximation.
+     - closed
+   * - P21
+     - The gate-diffusion-input cell draws its charge partly through EQ. The puf_eval bench counted VPWR alone, so that cell's evaluation energy would have left out what the EQ driver delivers.
+     - high
+     - The energy and EQ power of puf_eval and of the evaluation study count the charge that the EQ and EQB sources deliver, times VPWR, as the macro's drivers draw it from VPWR.
+     - tests/test_evaluation.py: a 2 fF capacitor on EQ gives C x VPWR squared (6.48 fJ at 1.8 V) within 2 %.
+     - closed
+   * - P22
+     - The transmission-gate cell's fault patch no longer applied once the frame of the bit cells moved into a shared module, and the calibration's bracket of +-50 mV could not hold the flip point of the widened gate-diffusion-input cell (+96 mV), so its fault command stopped with an error instead of a uniformity miss.
+     - high
+     - The patch was written again on the new layout module (Magic still extracts one nfet of 0.84 um); the calibration's bracket is +-500 mV in 20 steps.
+     - faults check of signoff ovoid_cells (both widened pull-down faults run).
+     - closed
+   * - P23
+     - The pass-transistor cell's sample 15 at ss_n40C_1v60 keeps one decision across the whole bracket of the evaluation study, because it never resolves: its inverter A input gets only VPWR less a body-affected threshold (0.67 V) and its pull-up stays on against its pull-down. The study stopped at the first such sample, so the candidate had no figures at all.
+     - medium
+     - A sample that does not flip within the bracket is counted per corner and judged by its own keyed figure (bracketed, target 0); the spread, bias and t_res are taken over the samples that flip.
+     - tests/test_evaluation.py: an unbracketed sample is counted and judged, a garbled value still fails. The pass-transistor cell's study at 1,024 samples (make study).
+     - closed
+
+6. Choice of the bit cell and the change of plan
+================================================
+
+Three bit cells were drawn at equal area (5.52 x 5.10 um) with the same ports and frame, one in each style of the reference paper (Leakage Power Reduction and Analysis of CMOS Sequential Circuits, section 3): ovoid_bit_tg (transmission gates), ovoid_bit_pt (pass transistors) and ovoid_bit_gdi (gate-diffusion-input cells). The selection rule takes, among the cells that meet uniformity, uniqueness and the bias bound, the one with the lowest worst-condition flip rate with noise for one evaluation, and ties go to lower energy. It is product code (python -m ovoid_seed.study.candidates) and its report, doc/reports/candidates.txt, names the run of make study that it reads. It chose ovoid_bit_gdi, which the rule table now names (BIT_CELL).
+
+6.1 Plan change
+---------------
+
+The chosen cell changes the plan's text in the sections below. The plan itself is the specification's and is not edited here, so the change is recorded here and the later parts follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - plan section
+     - change
+   * - 1 Design and 3.2 Ports
+     - Each bit is precharged and then released, and EVAL high precharges every bit. The bit cell is a cross-coupled pair of gate-diffusion-input cells (the paper's third style), made mirror-symmetric and chosen from three candidates.
+   * - 3.3 Operation
+     - In the evaluate mode every bit is precharged and then resolves. EQ is also the source of every bit's two pull-downs, so the EQ driver holds EQ at VGND whenever EVAL is low, in standby and from power-up, sinks the discharge current of every bit when EQ falls, and carries each bit's hold current while EQ is low. No bit holds a value while EQ is high. EQB rises no later than EQ falls, with a stated least skew at the farthest bit (V6). t_res is set at ss_n40C_1v60, the slowest corner for evaluation.
+   * - 3.4 Glue logic
+     - The noise of the chosen cell is a few percent of its mismatch sigma, so the least majority count N may be 1. N remains the least odd count that meets the reliability targets.
+   * - 4.1 Bit cell
+     - GDI cell A is a pfet_01v8_hvt from VPWR and an nfet_01v8 from EQ with common gate QB and common drain Q, and cell B is its mirror image. One pfet_01v8_hvt equaliser (gate EQB) joins Q and QB. Every nfet bulk stays at VGND because SKY130 has one p-substrate, where the GDI style would tie it to the N input, and the pfet bulks share the n-well at VPWR. While EQ is high no pull-down conducts and the pull-ups with the equaliser hold both nodes near VPWR. When EQ falls the pull-downs race and the pair regenerates. The precharged state must be unique within t_eq, which two_start holds. The other two candidates stay in the library as signed-off cells.
+   * - 7.3 Monte Carlo study
+     - For a cell whose pull-downs conduct only with EQ low, the noise analysis holds EQ low with the equaliser on, the trip point through which the pair passes as it decides.
+   * - 7.5 Faults
+     - The widened pull-down applies to one pull-down of the chosen cell as well (widened_pull_down_gdi). Its nominal flip offset moves from -0.3 to +96 mV at tt_025C_1v80, and the uniformity test at 256 samples reads 0.07 ones and catches it (faults check of signoff ovoid_cells). The transmission-gate cell's fault stays, not caught (0.418 ones at 256 samples, inside 0.406 to 0.594). Section 7.3's figure of 0.22 ones for a 2x pull-down is replaced by these runs.
+   * - 8 Budgets
+     - The peak EQ current of 5 mA for the 8 x 8 macro includes the discharge current that every bit sinks through EQ when it falls, and is stated with the EQ fall time that the driver gives, at the fast corner as well (V1).
+   * - 10 Hazards
+     - EQ carries the pull-down current of every bit, so a weak EQ driver or a resistive EQ line slows the release and lets a low node rise while it holds. The EQ driver is sized for the peak EQ current, and the read bench reads every row after the release at every corner.
+   * - 12 Next release
+     - The bit resolves once from its precharged state each time EQ falls. A random-bit mode on the same array that needs another control gets a cell variant with more row lines.
+
+6.2 Review of the plan change
+-----------------------------
+
+One reviewer, given only the specification's limits and the changed plan, reported the findings below. Findings V1, V2, V3, V5 and V6 rest on the reviewer's own ngspice runs of a stand-in cell (schematic, ideal EQ and EQB sources, 12 mismatch samples); the others on reading. Each row gives the run or test that answers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 24 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - V1
+     - With a 50 ps EQ fall every bit sinks 80 uA at tt, 25 C, 1.80 V and up to 138 uA at ff, 125 C, 1.98 V, so 64 bits draw 5.1 to 8.9 mA, over the 5 mA budget. A 1 ns fall gives 2.8 mA at the fast corner.
+     - high
+     - The EQ driver of the control slice sets the EQ fall time and is sized to it, the budget is stated with that fall time, and the peak is measured at the fast corner too.
+     - Part: control slice (work order step 5), pending rows plan:budget:peak_eq_current and review:eq_fall_and_peak.
+     - open
+   * - V2
+     - On the stand-in, 8 of 12 samples decided the other way with a 2 ns EQ fall than with 50 ps, so the bit would depend on the driver, the array and the bit's place on the line.
+     - high
+     - Not reproduced on the extracted cell with the study's seeded samples: the study's sessions draw each sample by setseed before every reset.
+     - Falls of 50 ps, 0.5 ns and 2 ns gave the same decision for all 64 samples at tt_025C_1v80, ss_n40C_1v62 and tt_125C_1v98 (extracted ovoid_bit_gdi, no noise, Monte Carlo study's mismatch sessions). tests/test_monte_carlo.py holds 12 samples to the same decisions at 50 ps and 2 ns.
+     - closed
+   * - V3
+     - The noise point (EQ and EQB low) is unstable: on the stand-in a DC solution latched at Q 1.39 V and QB 0.095 V, where a noise analysis gives the noise of a held latch, and the equaliser (6.5 uS) is weaker than the pull-up's transconductance (36 uS).
+     - high
+     - The study's DC solution of the nominal cell lands on the symmetric trip point (0.71 to 0.87 V over the grid), and the study now fails when Q and QB lie more than 1 mV apart there. The noise sources stay calibrated at that unstable point and act through the whole release in the S-curve transients, which is an approximation, so the least N is taken from the study and not announced.
+     - tests/test_monte_carlo.py: the symmetric schematic holds its trip point, and a pull-down at twice its width latches and fails. A calibration by transient noise over the real EQ and EQB edges is not built (pending row review:gdi_noise_point).
+     - open
+   * - V4
+     - Section 10 has the read bench read every row after a release, but the read bench of section 7.2 starts from a DC point without one, and CI signs off the macro at 2 x 2 only, where an EQ driver sized for 64 bits is never exercised. An IR drop on EQ raises the low node and half opens its read data device.
+     - medium
+     - The read bench gains a read of every row after a release with seeded mismatch, reporting the peak EQ current, the EQ drop at the farthest bit and the rise of the low node.
+     - Part: column periphery and macro (work order steps 5 and 6), pending row review:read_after_release.
+     - open
+   * - V5
+     - The precharged level is not near VPWR: 1.24 V at ss, -40 C, 1.60 V and up to 1.94 V at ff, 125 C, 1.98 V, and it moves with the EVAL width at the fast corner, which the study grid (tt and ss) does not hold.
+     - medium
+     - The level is stated, and the EVAL width is swept from t_eq to the longest allowed width at ff, 125 C as well.
+     - two_start of the reviewer at ss, -40 C, 1.60 V agreed for 12 of 12 samples, and the history rows of signoff hold 32 samples at ss_100C_1v60 and ss_n40C_1v60 (history_gdi, met). The fast-corner sweep is not built (pending row review:precharge_at_fast_corner).
+     - open
+   * - V6
+     - The order of the EQ and EQB edges is not stated. If they overlap, each bit draws about 28 uA, 1.8 mA over 64 bits, and the skew at the far end of the line is not held.
+     - medium
+     - EQB rises no later than EQ falls, with a least skew at the farthest bit stated for the control slice. A lag of 0.5 ns of EQB changed none of the reviewer's 12 decisions at tt.
+     - Part: control slice, pending row review:eq_eqb_order.
+     - open
+   * - V7
+     - The plan kept the fraction of 0.22 ones for a 2x pull-down in section 7.3, while section 7.5 gave 0.2 sigma for the transmission-gate cell without a run.
+     - medium
+     - Both figures now name their runs (plan change, section 7.5 above).
+     - faults check of signoff ovoid_cells: widened_pull_down_gdi caught at 0.07 ones, widened_pull_down not caught at 0.418 ones.
+     - closed
+   * - V8
+     - The specification's area goal names ovoid_bit_tg only, so nothing bounds the chosen cell's area.
+     - medium
+     - The configuration adds the same goal of 30.0 um2 for ovoid_bit_pt and ovoid_bit_gdi.
+     - goals check of signoff ovoid_cells (28.152 um2 each).
+     - closed
+   * - V9
+     - EQ is now the array's ground: it must be low in standby and from power-up, an EQ glitch lifts the low node, a runt EVAL starts a partial evaluation, the evaluation energy must count the EQ source, and some wording of the plan still describes the old cell.
+     - medium
+     - The energy counts the EQ and EQB sources (P21), and the wording is changed (plan change above). EQ held low by STBY and from power-up, and a glitch bench, go with the control slice.
+     - tests/test_evaluation.py for the energy; pending row review:eq_low_in_standby for the rest.
      - open

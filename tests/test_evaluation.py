@@ -63,7 +63,7 @@ def test_bias_just_past_its_limit_is_a_miss():
     offsets = [-10.0, 10.0]
     _, sigma = spread(offsets)
     result = study.CornerResult(corner("tt_025C_1v80"), 0.1001 * sigma, 0.2, 2.0, 6.0, offsets)
-    assert [item.key for item in missed([result], "bias", 2)] == ["study:evaluation:bias:tt_025C_1v80:2"]
+    assert [item.key for item in missed([result], "bias", 2)] == ["study:evaluation_bit_tg:bias:tt_025C_1v80:2"]
     result.nominal_mv = 0.0999 * sigma
     assert not missed([result], "bias", 2)
 
@@ -148,6 +148,22 @@ def test_offset_source_sits_at_inverter_b_of_the_schematic():
     assert {line.split()[0] for line in moved} == {"XPB", "XNB"}
 
 
+@pytest.mark.parametrize("cell, gate, output", [("ovoid_bit_pt", "db", "qb"), ("ovoid_bit_gdi", "q", "qb")])
+def test_offset_source_sits_at_inverter_b_of_each_candidate(cell, gate, output):
+    text = offset_netlist((ROOT / "cells" / f"{cell}.spice").read_text(), cell)
+    assert f"Voffset {gate}_offset {gate} {{offset}}" in text
+    moved = [line.split() for line in text.splitlines() if f" {gate}_offset " in line and line.startswith("X")]
+    assert {words[0] for words in moved} == {"XPB", "XNB"}
+    assert all(output in (words[1].lower(), words[3].lower()) for words in moved)
+
+
+def test_two_gates_on_inverter_b_fail():
+    netlist = (".subckt ovoid_bit_gdi A\nX1 qb q eq 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+               "X2 qb x VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=1\n.ends\n")
+    with pytest.raises(StudyError, match="one gate"):
+        offset_netlist(netlist, "ovoid_bit_gdi")
+
+
 @pytest.mark.parametrize("netlist, message", [
     ("* nothing\n", "no single subcircuit"),
     (".subckt ovoid_bit_tg A\nX1 a q nb 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", "found 1"),
@@ -177,6 +193,18 @@ def test_unknown_process_section_fails():
         fet_models("nokit", False)
 
 
+def test_an_unbracketed_sample_is_counted_and_judged():
+    assert study.sample_offset("offset_3 = unbracketed\noffset_3 = 199.8\n", "offset_3") is None
+    assert study.sample_offset("offset_4 = -12.5\n", "offset_4") == -12.5
+    with pytest.raises(SimulationError, match="not a number"):
+        study.sample_offset("offset_5 = abc\n", "offset_5")
+    offsets = [-10.0, 10.0, 5.0]
+    held = study.CornerResult(corner("ss_n40C_1v60"), 0.0, 2.0, 20.0, 0.1, offsets, 1)
+    assert [item.key for item in missed([held], "bracketed", 4)] == ["study:evaluation_bit_tg:bracketed:ss_n40C_1v60:4"]
+    held.unbracketed = 0
+    assert not missed([held], "bracketed", 4)
+
+
 def test_echoed_bracket_failure_fails():
     with pytest.raises(SimulationError, match="does not flip"):
         study.echoed("offset_3 = unbracketed\noffset_3 = 0.01\n", "offset_3")
@@ -199,6 +227,19 @@ def test_fet_models_equal_the_whole_library(tmp_path):
     part = run(f"* part\n{fet_models('ss', False)}{circuit}", tmp_path / "part")
     whole = run(f"* whole\n.lib {model_library()} ss\n{circuit}", tmp_path / "whole")
     assert measure(part, "current") == pytest.approx(measure(whole, "current"), rel=1e-6)
+
+
+def test_energy_counts_the_charge_that_the_eq_driver_delivers(tmp_path):
+    """A 2 fF capacitor on EQ alone: the driver delivers C x VPWR once, so C x VPWR^2 of supply energy."""
+    where = corner("tt_025C_1v80")
+    dummy = ".subckt ovoid_bit_tg EQ EQB RWL BL BLB VPWR VGND\nCeq EQ VGND 2f\nRkeep EQB VGND 1g\n.ends\n"
+    energy = study.evaluation_energy_fj(where, dummy, 6.0, tmp_path / "cap")
+    assert energy == pytest.approx(2.0 * where.vdd ** 2, rel=0.02)
+
+
+def test_missing_bench_body_fails():
+    with pytest.raises(StudyError, match="does not exist"):
+        study.bench_body("no_bench", "ovoid_bit_tg")
 
 
 def test_energy_slope_equals_the_eq_operating_point_power(tmp_path, netlist):
@@ -235,7 +276,7 @@ def test_resolve_time_just_past_its_budget_is_a_miss():
     result = study.CornerResult(corner("ss_n40C_1v60"), 0.0, tau, 0.0, 0.1, offsets)
     result.t0_ns = 50.01 + tau * math.log(small)
     assert result.t_res_ns(64) == pytest.approx(50.01)
-    assert [item.key for item in missed([result], "t_res_8x8", 4)] == ["study:evaluation:t_res_8x8:ss_n40C_1v60:4"]
+    assert [item.key for item in missed([result], "t_res_8x8", 4)] == ["study:evaluation_bit_tg:t_res_8x8:ss_n40C_1v60:4"]
     result.t0_ns -= 0.02
     assert not missed([result], "t_res_8x8", 4)
 

@@ -200,3 +200,24 @@ def test_censored_fit_takes_each_side_in_its_own_sense():
 def test_bad_censored_input_fails(values, below, above, bound, message):
     with pytest.raises(FigureError, match=message):
         censored_normal(values, below, above, bound)
+
+
+def test_censored_fit_reaches_a_sigma_far_beyond_a_narrow_bound():
+    # a quiet cell: its search bound holds about one sample in fifteen
+    values = np.random.default_rng(7).normal(1.0, 40.0, 3000)
+    mean, sigma = censored_normal(*censor(values, 3.0), 3.0)
+    assert sigma == pytest.approx(40.0, rel=0.1)
+
+
+def test_censored_fit_beyond_every_window_fails():
+    with pytest.raises(FigureError, match="edge of its search"):
+        censored_normal([0.0, 0.001], 10 ** 12, 10 ** 12, 0.01)
+
+
+def test_censored_fit_with_an_empty_side_ignores_its_underflow():
+    # no sample above the bound: that side's probability underflows at the far means of the grid
+    values = list(np.random.default_rng(3).normal(-40.0, 8.0, 4000))
+    inside, below, above = censor(values, 30.0)
+    assert above == 0
+    mean, sigma = censored_normal(inside, below, above, 30.0)
+    assert mean == pytest.approx(-40.0, abs=2.0) and sigma == pytest.approx(8.0, rel=0.1)

@@ -46,6 +46,12 @@ def test_crossing_is_interpolated_between_the_last_two_points():
     assert mc.outcome(echo("e_1", 9e-9, 10e-9, 0.7, 0.9, 1.5), "e_1", 0.8, 7.0).decision == 1
 
 
+def test_a_run_that_stops_on_a_repeated_breakpoint_crosses_there():
+    result = mc.outcome(echo("s_0", 5.5e-10, 5.5e-10, 0.03, 0.03, -0.05), "s_0", 0.02, 0.525)
+    assert result.decision == 0 and result.resolve_ns == pytest.approx(0.025)
+    assert mc.outcome(echo("s_0", 5.5e-10, 5.5e-10, 0.01, 0.01, 0.01), "s_0", 0.02, 0.525).resolve_ns is None
+
+
 def test_a_run_that_ends_below_the_threshold_is_unresolved():
     assert mc.outcome(echo("e_1", 9e-9, 10e-9, 0.5, 0.79, 1.2), "e_1", 0.8, 7.0).resolve_ns is None
 
@@ -55,7 +61,7 @@ def test_a_run_that_ends_below_the_threshold_is_unresolved():
     (echo("e_1", 1e-9, 2e-9, 0.1, 0.9, 1) * 2, "2 times"),
     ("e_1 = 1e-9 2e-9 0.1 nan-ish 1\n", "not five numbers"),
     ("e_1 = 1e-9 2e-9 0.1\n", "not five numbers"),
-    (echo("e_1", 2e-9, 2e-9, 0.1, 0.9, 1), "do not advance"),
+    (echo("e_1", 2e-9, 1.9e-9, 0.1, 0.9, 1), "do not advance"),
     (echo("e_1", 1e-9, 2e-9, 0.85, 0.9, 1), "before its last step"),
 ])
 def test_missing_garbled_or_truncated_echo_fails(text, message):
@@ -73,6 +79,20 @@ def test_missing_or_garbled_transfer_fails(tmp_path):
 
 
 # ------------------------------------------------------------------ equaliser noise share
+@pytest.mark.parametrize("cell, expected", [("ovoid_bit_tg", False), ("ovoid_bit_pt", False), ("ovoid_bit_gdi", True)])
+def test_only_the_gdi_cell_pulls_down_to_eq(cell, expected):
+    assert mc.pulls_down_to_eq((ROOT / "cells" / f"{cell}.spice").read_text(), cell) is expected
+
+
+def test_noise_point_of_the_gdi_cell_holds_eq_low_and_the_equaliser_on():
+    cell = "ovoid_bit_gdi"
+    deck = mc.analysis_deck(cell, (ROOT / "cells" / f"{cell}.spice").read_text(), corner(mc.REFERENCE))
+    assert "Beq EQ 0 V = 0\n" in deck and "Beqb EQB 0 V = (1 - v(shape)) * v(vpwr)" in deck
+    assert "PWL(0 1 " in deck, "the shape holds EQB low from the DC point"
+    tg = mc.analysis_deck(CELL, SCHEMATIC.read_text(), corner(mc.REFERENCE))
+    assert "Beq EQ 0 V = v(shape) * v(vpwr)" in tg
+
+
 def test_equaliser_devices_of_schematic_and_extracted_cell():
     assert mc.equaliser_devices(SCHEMATIC.read_text(), CELL) == {"xep", "xen"}
     with pytest.raises(StudyError, match="no device"):
@@ -109,8 +129,10 @@ def test_mismatch_deck_draws_each_sample_and_sets_every_condition():
     assert [lines[k - 2] for k in resets] == ["setseed 4", "setseed 4", "setseed 5", "setseed 5"]
     assert text.count("mc_source") == 2
     assert text.count("alter vvpwr dc = 1.62") == 4 and text.count("option temp = -40.0") == 12
-    # per sample and condition: one evaluation from each start, and the search's two transients from Q = 1
-    assert text.count("tran 50p 30.000n") == 24 and text.count("alter v.xdut.voffset dc = 0") == 6
+    # per sample and condition: one evaluation from each start, and the search's two transients from Q = 1,
+    # each with its second run for a transient that stopped at its start
+    assert text.count("if length(time) lt 3") == 24 and text.count("tran 50p 30.000n") == 48
+    assert text.count("alter v.xdut.voffset dc = 0") == 6
 
 
 def test_noise_sources_follow_eq():
@@ -149,10 +171,24 @@ def test_searched_offset_is_read_with_its_sense():
 
 
 def test_search_bound_is_whole_millivolts_past_its_sigmas():
-    assert mc.search_bound(2.0) == math.ceil(mc.SEARCH_SIGMAS * 2.0)
-    assert mc.search_bound(2.1) >= mc.SEARCH_SIGMAS * 2.1
+    assert mc.search_bound(4.0) == math.ceil(mc.SEARCH_SIGMAS * 4.0)
+    assert mc.search_bound(4.1) >= mc.SEARCH_SIGMAS * 4.1
     with pytest.raises(StudyError):
         mc.search_bound(0.0)
+
+
+def test_search_bound_keeps_its_floor_for_a_quiet_cell():
+    assert mc.search_bound(0.5) == mc.SEARCH_FLOOR_MV
+    just_past = mc.SEARCH_FLOOR_MV / mc.SEARCH_SIGMAS + 0.01
+    assert mc.search_bound(just_past) == math.ceil(mc.SEARCH_SIGMAS * just_past) > mc.SEARCH_FLOOR_MV
+
+
+def test_search_steps_reach_a_fraction_of_sigma_n():
+    assert mc.search_steps(12.0, 3.0) == mc.SEARCH_STEPS
+    steps = mc.search_steps(12.0, 0.5)
+    assert 12.0 / 2 ** steps <= 0.5 / mc.SEARCH_FINE < 12.0 / 2 ** (steps - 1)
+    with pytest.raises(StudyError):
+        mc.search_steps(12.0, 0.0)
 
 
 @pytest.mark.parametrize("text, message", [("", "0 times"), ("o_1 = 1.5\n", "outside"), ("o_1 = 0\n", "outside"),
@@ -225,9 +261,9 @@ def test_reliability_against_a_hand_calculation():
 def test_uniformity_just_past_each_bound():
     low, high = evaluation.uniformity_bounds(256)
     inside = {(k, 1): int(k <= math.ceil(low * 256)) for k in range(1, 257)}
-    assert not mc.uniformity_item(inside, 256).missed
+    assert not mc.uniformity_item(inside, 256, "ovoid_bit_tg").missed
     outside = {(k, 1): int(k < math.ceil(low * 256)) for k in range(1, 257)}
-    assert mc.uniformity_item(outside, 256).missed
+    assert mc.uniformity_item(outside, 256, "ovoid_bit_tg").missed
 
 
 def test_uniformity_bounds_at_256_samples_admit_the_clean_cell_and_exclude_0_22():
@@ -239,7 +275,6 @@ def test_uniformity_bounds_at_256_samples_admit_the_clean_cell_and_exclude_0_22(
 # ==============================================================================
 # second simulations
 # ==============================================================================
-TWO_START = ROOT / "benches" / "two_start.sp"
 CONDITION = "tt_n40C_1v62"          # reorders more bits than any other grid condition at 64 samples
 SAMPLES = range(1, 13)
 SEARCH_CHECK_MV = 25.0              # wide, so that most samples are bisected
@@ -258,10 +293,10 @@ def draws(process, seeds, folder):
 
 
 def two_start_agree(netlist, where, sample, folder):
-    body = TWO_START.read_text().split("\n", 1)[1]
+    body = evaluation.bench_body("two_start", "ovoid_bit_tg")
     body = body.replace("reset\n", f"setseed {sample}\nreset\n")
     deck = (f"* two_start\n{fet_models(where.process, True)}.temp {where.temp}\n.option gmin=1e-15\n"
-            f".param vdd={where.vdd}\n{netlist}\n{body}")
+            f".param vdd={where.vdd}\n{netlist}\n{body}.end\n")
     text = run(deck, folder / f"two_start_{sample}")
     return round(float(re.search(r"^agree = (\S+)", text, re.M).group(1)))
 
@@ -392,3 +427,33 @@ def test_majority_formula_against_a_direct_count(runs):
         majority = sum(sum(group) >= 2 for group in groups)
         three = majority_probability(p, 3)
         assert abs(majority - len(groups) * three) <= 3 * math.sqrt(len(groups) * three * (1 - three)) + 1
+
+
+# ------------------------------------------------------------------ noise point of the gate-diffusion-input cell
+def test_noise_point_of_a_latched_pair_fails_and_of_the_symmetric_pair_holds(tmp_path):
+    cell = "ovoid_bit_gdi"
+    schematic = (ROOT / "cells" / f"{cell}.spice").read_text()
+    where = corner(mc.REFERENCE)
+    assert abs(mc.analyse_noise(cell, schematic, where, tmp_path / "plain").equalised_v - 0.8) < 0.3
+    biased = re.sub(r"(?m)^(XNA\s.*?)w=0\.42", r"\1w=0.84", schematic)
+    assert biased != schematic
+    with pytest.raises(StudyError, match="latched"):
+        mc.analyse_noise(cell, biased, where, tmp_path / "biased")
+
+
+def test_gdi_decisions_do_not_follow_the_eq_fall_time(tmp_path, monkeypatch):
+    """Review finding V2: the same samples decide alike for an EQ fall of 50 ps and of 2 ns."""
+    cell = "ovoid_bit_gdi"
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} does not exist; run make views first")
+    where = corner(mc.REFERENCE)
+    decisions = {}
+    for edge in (0.05, 2.0):
+        monkeypatch.setattr(mc, "T_EDGE_NS", edge)
+        session = mc.mismatch_session(cell, netlist.read_text(), where.process, range(1, 13), [where],
+                                      {where.name: mc.eq_fall_ns() + 20.0}, tmp_path / str(edge))
+        assert all(item.resolve_ns is not None for item in session.outcomes.values())
+        decisions[edge] = {key: item.decision for key, item in session.outcomes.items()}
+    assert decisions[0.05] == decisions[2.0]
+    assert 0 < sum(decisions[0.05].values()) < len(decisions[0.05])

@@ -45,6 +45,6 @@ def test_eval_width_is_the_benches_width():
     from pathlib import Path
 
     from ovoid_seed.pdk.rules import EVAL_WIDTH_NS
-    for bench in ("puf_eval", "two_start", "puf_offset"):
-        text = (Path(__file__).parents[1] / "benches" / f"{bench}.sp").read_text()
+    for bench in ("puf_eval.inc", "two_start.inc", "puf_offset.sp"):
+        text = (Path(__file__).parents[1] / "benches" / bench).read_text()
         assert f".param t_eq    = {EVAL_WIDTH_NS.value:g}n" in text, bench

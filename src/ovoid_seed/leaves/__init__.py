@@ -7,8 +7,9 @@ from __future__ import annotations
 
 from collections.abc import Callable
 from dataclasses import dataclass
+from types import ModuleType
 
-from ovoid_seed.leaves import bit_tg, dff_tg
+from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg
 from ovoid_seed.pdk.geometry import Rect
 
 
@@ -22,8 +23,10 @@ class Leaf:
     directions: dict[str, str]   # signal pins; supplies and wells are named in the LEF writer
 
 
-def _bit_rects() -> list[Rect]:
-    return [rect for group in bit_tg.shapes().values() for rect in group]
+def _bit(cell: ModuleType) -> Leaf:
+    return Leaf(cell.NAME, cell.WIDTH, lambda: cell.HEIGHT,
+                lambda: [rect for group in cell.shapes().values() for rect in group], cell.ports,
+                {"EQ": "INPUT", "EQB": "INPUT", "RWL": "INPUT", "BL": "OUTPUT", "BLB": "OUTPUT"})
 
 
 def _register(stacked: bool) -> Leaf:
@@ -33,8 +36,9 @@ def _register(stacked: bool) -> Leaf:
 
 
 LEAVES = {leaf.name: leaf for leaf in (
-    Leaf(bit_tg.NAME, bit_tg.WIDTH, lambda: bit_tg.HEIGHT, _bit_rects, bit_tg.ports,
-         {"EQ": "INPUT", "EQB": "INPUT", "RWL": "INPUT", "BL": "OUTPUT", "BLB": "OUTPUT"}),
+    _bit(bit_tg),
+    _bit(bit_pt),
+    _bit(bit_gdi),
     _register(False),
     _register(True),
 )}

@@ -19,47 +19,32 @@ from __future__ import annotations
 
 from functools import cache
 
-from ovoid_seed.pdk.devices import mcon, mos_strip, poly_contact, tap, via1
-from ovoid_seed.pdk.geometry import Rect, box
-from ovoid_seed.pdk.rules import BIT_PITCH, BIT_SIZES, NFET, PFET, ROW_PITCH, rule
+# the frame's names, ports among them, are read from this module by the registry and the tests
+from ovoid_seed.leaves.bit_frame import (AXIS, BIT_LINE_WIDTH, HEIGHT, LINE, PORTS, WIDTH, Y_BL, Y_EQ, Y_EQB,
+                                         Y_RAIL_CONTACT, Y_RWL, bit_line, ports, rails_and_lines, taps)
+from ovoid_seed.pdk.devices import mcon, mos_strip, poly_contact, via1
+from ovoid_seed.pdk.geometry import Rect
+from ovoid_seed.pdk.rules import BIT_SIZES, NFET, PFET, rule
 
 NAME = "ovoid_bit_tg"
-PORTS = ("EQ", "EQB", "RWL", "BL", "BLB", "VPWR", "VGND")
-
-# ------------------------------------------------------------------ frame
-WIDTH  = BIT_PITCH.value
-HEIGHT = ROW_PITCH.value
-AXIS   = WIDTH / 2
-
-RAIL      = 0.30      # VGND and VPWR rail height, met1
-LINE      = 0.23      # row line height, met1 (mcon with m1.4 above and below)
 
 # ------------------------------------------------------------------ left column
 COLUMN    = 1.56      # strip centre; its psdm keeps nsdm.2 (0.38 um) from the equaliser's
-BIT_LINE  = 1.61      # met2 track of BL (0.23 + 3 x 0.46)
-BIT_LINE_WIDTH = 0.26  # via with m2.4 on both sides
 SPINE     = 2.185     # poly joining the data, pull-down and pull-up gates
 VPWR_TIE  = 0.24      # li1 feeding the loop nfet gate from VPWR
 VGND_TIE  = 0.64      # li1 feeding the loop pfet gate from VGND
 NA_WIRE   = 1.14      # li1 joining the inverter output in both strips
 
 # ------------------------------------------------------------------ rows
-Y_BL      = 0.57      # BL contact of the nfet strip
 NFET_ITEMS = ["c", "g", "p", "g", "c", "g", "c", "g", "c"]   # BL RWL . data VGND pull-down NA loop Q
 Y_QP      = 3.755     # Q contact of the pfet strip
 PFET_ITEMS = ["c", "g", "c", "g", "c"]                       # Q loop NA pull-up VPWR
 NWELL_Y   = 3.43
 EQN_Y     = (2.29, 3.09)
 EQP_Y     = (3.62, 4.22)
-Y_RWL     = 1.325
-Y_EQ      = 0.955
-Y_EQB     = 4.54
 Y_QB_BAR  = 1.695     # crossing of QB, one met1 track below that of Q
 Y_Q_BAR   = Y_QB_BAR + 0.37
 Y_LINK    = 2.75      # li1 from the node to its equaliser contacts
-TAP_X     = {"ptap": (0.14, 0.89), "ntap": (0.18, 0.93)}
-TAP_Y     = {"ptap": (0.14, 0.44), "ntap": (4.62, 4.92)}
-Y_RAIL_CONTACT = {"ptap": 0.15, "ntap": 4.95}
 HVTP      = (1.17, 3.44, WIDTH - 1.17, 4.81)
 
 
@@ -122,24 +107,9 @@ def _left_half() -> list[Rect]:
     rects.append(Rect("LI", COLUMN - 0.085, y_power, COLUMN + 0.085, Y_RAIL_CONTACT["ntap"] + 0.085))
     rects += mcon(COLUMN, Y_RAIL_CONTACT["ntap"])
 
-    # bitline
-    rects += mcon(COLUMN, Y_BL)
-    rects += via1(BIT_LINE, Y_BL)
-    rects.append(Rect("MET1", COLUMN - 0.145, Y_BL - 0.13, BIT_LINE + 0.16, Y_BL + 0.13))
-    rects.append(Rect("MET2", BIT_LINE - BIT_LINE_WIDTH / 2, 0.0, BIT_LINE + BIT_LINE_WIDTH / 2, HEIGHT))
-
-    # taps
-    for kind in ("ptap", "ntap"):
-        x0, x1 = TAP_X[kind]
-        y0, y1 = TAP_Y[kind]
-        rects += tap(kind, x0, y0, x1, y1)
-        y_rail = Y_RAIL_CONTACT[kind]
-        rects.append(Rect("LI", x0, min(y0, y_rail - 0.085), x1, max(y1, y_rail + 0.085)))
-        for x in (x0 + 0.17, x1 - 0.17):
-            rects += mcon(x, y_rail)
-    # implants of the taps reach the cell edges, so abutted cells merge them
-    rects.append(Rect("PSDM", 0.0, 0.0, TAP_X["ptap"][1] + 0.125, TAP_Y["ptap"][1] + 0.125))
-    rects.append(Rect("NSDM", 0.0, TAP_Y["ntap"][0] - 0.125, TAP_X["ntap"][1] + 0.125, HEIGHT))
+    # bitline and taps
+    rects += bit_line(COLUMN)
+    rects += taps()
 
     # equaliser contacts, left side (Q), reaching down to the crossing
     x_eq = AXIS - 0.215
@@ -184,10 +154,7 @@ def _centre() -> list[Rect]:
     rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, y_ground_via - 0.16, AXIS + BIT_LINE_WIDTH / 2, y_shield + 0.16))
 
     # rails and row lines
-    rects.append(Rect("MET1", 0.0, 0.0, WIDTH, RAIL))
-    rects.append(Rect("MET1", 0.0, HEIGHT - RAIL, WIDTH, HEIGHT))
-    for y in (Y_RWL, Y_EQ, Y_EQB):
-        rects.append(box("MET1", AXIS, y, WIDTH, LINE))
+    rects += rails_and_lines()
 
     # wells, threshold, boundary
     rects.append(Rect("NWELL", 0.0, NWELL_Y, WIDTH, HEIGHT))
@@ -224,18 +191,3 @@ def shapes() -> dict[str, tuple[Rect, ...]]:
     left = _left_half()
     symmetric = left + [rect.mirrored(AXIS) for rect in left] + _centre()
     return {"symmetric": tuple(symmetric), "crossing_qb": tuple(crossing_qb()), "crossing_q": tuple(crossing_q())}
-
-
-# ------------------------------------------------------------------ ports
-# (name, layer, rectangle) of every port, labelled on metal in the top cell
-def ports() -> list[tuple[str, str, Rect]]:
-    half = BIT_LINE_WIDTH / 2
-    return [
-        ("VGND", "MET1", Rect("MET1", 0.0, 0.0, WIDTH, RAIL)),
-        ("VPWR", "MET1", Rect("MET1", 0.0, HEIGHT - RAIL, WIDTH, HEIGHT)),
-        ("RWL",  "MET1", box("MET1", AXIS, Y_RWL, WIDTH, LINE)),
-        ("EQ",   "MET1", box("MET1", AXIS, Y_EQ, WIDTH, LINE)),
-        ("EQB",  "MET1", box("MET1", AXIS, Y_EQB, WIDTH, LINE)),
-        ("BL",   "MET2", Rect("MET2", BIT_LINE - half, 0.0, BIT_LINE + half, HEIGHT)),
-        ("BLB",  "MET2", Rect("MET2", WIDTH - BIT_LINE - half, 0.0, WIDTH - BIT_LINE + half, HEIGHT)),
-    ]

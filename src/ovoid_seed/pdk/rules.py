@@ -20,6 +20,13 @@ class Rule:
     about:  str
 
 
+@dataclass(frozen=True)
+class Choice:
+    name:   str      # "ovoid", a project choice
+    value:  str      # the name chosen
+    about:  str
+
+
 # ------------------------------------------------------------------ grid
 GRID = 0.005   # x.1b, every vertex on the 5 nm manufacturing grid
 
@@ -117,7 +124,11 @@ BIT_SIZES = {
                   "tens of ns and the cell keeps its previous value (two_start missed 1 of 32 samples at "
                   "8 ns of EQ on the extracted cell). At 0.30 um the loop gate holds the output and the "
                   "crowbar current during EQ halves (EQ power 6.6 uW against 12.3 uW at tt_025C_1v80, "
-                  "schematic), which pays for a longer EVAL width within the energy budget"),
+                  "schematic), which pays for a longer EVAL width within the energy budget. The sizing "
+                  "study against the worst-condition flip rate (Monte Carlo study on the schematic, 64 "
+                  "samples over the grid, 128 at tt_025C_1v80) kept 0.30 um: at 0.15 um the one-evaluation "
+                  "rate fell from 29.1 to 26.5 % at ss_n40C_1v62, but one sample of 64 followed its start "
+                  "and the energy rose from 63.9 to 97.6 fJ, against the limit of 100 fJ"),
     "loop":      (0.42, 0.42, 0.15, "least size, loop gates tied on"),
     "read":      (0.42, None, 0.15, "least size, two in series per node"),
     "equaliser": (0.80, 0.60, 0.15,
@@ -131,9 +142,61 @@ BIT_SIZES = {
                   "are what the centre column holds between the crossing and the EQB contact"),
 }
 
+# ------------------------------------------------------------------ pass-transistor bit cell sizes
+# (device group, nfet width, pfet width, length, reason). The sizing runs are the Monte Carlo
+# study on the schematic, 64 samples over the grid and 128 at tt_025C_1v80, same seeds.
+PT_SIZES = {
+    "inverter":  (0.42, 0.42, 0.30,
+                  "the inverters of the transmission-gate cell (BIT_SIZES). At 0.15 um (sizing run) the "
+                  "worst one-evaluation flip rate rose from 25.3 to 35.6 % at ss_n40C_1v62 and 12 of 2,304 "
+                  "evaluations were unresolved, so 0.30 um stays"),
+    "pass":      (0.42, None, 0.15, "least size, gates tied to VPWR; a single nfet stands in for each "
+                  "loop transmission gate"),
+    "equaliser": (0.80, None, 0.15,
+                  "the nfet of the transmission-gate cell's equaliser (BIT_SIZES); an nfet alone, because "
+                  "the pair equalises near mid-rail, where an nfet gated by EQ has more overdrive than the "
+                  "high-threshold pfet, and a pass-transistor cell has nfet pass devices only. EQB crosses "
+                  "the cell as a row line and drives no device. At 1.20 um (extracted, signoff sim "
+                  "two_start_pt at ss_n40C_1v60, 32 samples) two samples disagreed against one at 0.80 um, "
+                  "so 0.80 um stays"),
+    "read":      (0.42, None, 0.15, "least size, two in series per node, as in the transmission-gate cell"),
+}
+
+# ------------------------------------------------------------------ gate-diffusion-input bit cell sizes
+# (device group, nfet width, pfet width, length, reason). The pair is split into
+# pull-down and pull-up so that each can take its own length. The layout passes
+# signoff's drc and lvs from 0.42 to 1.0 um of width for the pull-down, pull-up
+# and equaliser, from 0.15 to 0.30 um of length for the pull-down and from 0.15
+# to 0.50 um for the pull-up (87 size variants: every combination of the range
+# ends, and steps between them, one group at a time).
+GDI_SIZES = {
+    "pull_down": (0.42, None, 0.15,
+                  "least size, so that the pull-downs, which race when EQ falls, carry the most mismatch. "
+                  "Sizing runs (Monte Carlo study on the schematic, 64 samples over the grid, 128 at "
+                  "tt_025C_1v80): the worst one-evaluation flip rate is 1.42 % at least size, 20.7 % at "
+                  "0.84 um width and 6.9 % at 0.30 um length; at 256 samples the least size gives 1.67 %. "
+                  "The source is EQ, so the pair cannot pull down while EQ is high, and the EQ driver "
+                  "carries the pair's current when EQ falls"),
+    "pull_up":   (None, 0.42, 0.15,
+                  "least size. Sizing runs as for the pull-down: 0.84 um width gives 1.73 % and 0.30 um "
+                  "length 2.12 % (at ss_n40C_1v62, with a lower mean of 0.48 % against 0.64 %), both above "
+                  "the 1.42 % of the least size"),
+    "equaliser": (None, 0.60, 0.15,
+                  "the width of ovoid_bit_tg's equaliser pfet. No equaliser nfet is drawn, because with EQ "
+                  "high the pull-downs are off and the pull-ups and this pfet hold both nodes high"),
+    "read":      (0.42, None, 0.15, "least size, two in series per node, as in ovoid_bit_tg"),
+}
+
 # ------------------------------------------------------------------ evaluation timing
 EVAL_WIDTH_NS = Rule("ovoid", 6.0,
                      "the least EVAL width, in 1 ns steps, at which two_start holds for all 32 mismatch "
                      "samples at ss_n40C_1v60 and ss_100C_1v60 on the extracted cell (5 ns fails one sample "
                      "at ss_n40C_1v60). At tt_025C_1v80 it costs 6.6 fJ a ns of crowbar energy, and the "
                      "evaluation takes about 65 fJ")
+
+# ------------------------------------------------------------------ bit cell of the macro
+BIT_CELL = Choice("ovoid", "ovoid_bit_gdi",
+                  "the candidate selection (python -m ovoid_seed.study.candidates, report "
+                  "doc/reports/candidates.txt from make study) chose it: the lowest worst-condition flip "
+                  "rate with noise for one evaluation among the cells that meet uniformity, uniqueness and "
+                  "the bias bound")

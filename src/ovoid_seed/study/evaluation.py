@@ -35,9 +35,9 @@ from ovoid_seed.study.ngspice import Corner, SimulationError, corner, cores, fet
 
 # ------------------------------------------------------------------ study settings
 T_SIGN_NS    = 25.0            # time after release at which the decision is read
-OFFSET_RANGE = 0.2             # V, bisection bracket on each side
-STEPS        = 10              # bisection steps over mismatch samples, 0.4 mV resolution
-FINE_STEPS   = 22              # bisection steps of the nominal flip offset, 0.1 uV resolution
+OFFSET_RANGE = 0.5             # V, bisection bracket on each side
+STEPS        = 11              # bisection steps over mismatch samples, 0.5 mV resolution
+FINE_STEPS   = 24              # bisection steps of the nominal flip offset, 0.1 uV resolution
 DELTAS_MV    = (0.1, 0.3, 1.0, 3.0, 10.0)
 MACRO_YIELD  = 0.999           # share of macros whose every bit has resolved by t_res
 MACROS       = {"2x2": 4, "8x8": 64, "64x64": 4096}
@@ -136,29 +136,32 @@ def small_offset_quantile(mean: float, sigma: float, probability: float) -> floa
 def offset_netlist(netlist: str, cell: str = "ovoid_bit_tg") -> str:
     """The cell with a source 'offset' in series with the input of inverter B.
 
-    Inverter B is the nfet and pfet whose gate is q and whose drain or source
-    is nb. Their gates move to q_offset, and Voffset q_offset q {offset} lies
-    inside the subcircuit.
+    Inverter B is the nfet and pfet whose drain or source is its output and
+    whose gate is a signal: the output is nb where the cell has that node,
+    else qb (a cell whose inverters drive the nodes directly). Their gate node
+    g moves to g_offset, and Voffset g_offset g {offset} lies inside the
+    subcircuit.
     """
     lines = netlist.splitlines()
     header = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", line + " ")]
     if len(header) != 1:
         raise StudyError(f"the netlist has no single subcircuit {cell}")
-    moved = 0
-    for k, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 6 and words[0][0] in "Xx" and "fet_01v8" in line:
-            drain, gate, source = words[1].lower(), words[2].lower(), words[3].lower()
-            if gate == "q" and "nb" in (drain, source):
-                words[2] = "q_offset"
-                lines[k] = " ".join(words)
-                moved += 1
-    if moved != 2:
-        raise StudyError(f"inverter B should be two devices with gate q on nb, found {moved}")
+    devices = [(k, line.split()) for k, line in enumerate(lines)
+               if len(line.split()) >= 6 and line[0] in "Xx" and "fet_01v8" in line]
+    output = "nb" if any("nb" in (words[1].lower(), words[3].lower()) for _, words in devices) else "qb"
+    inverter = [(k, words) for k, words in devices if output in (words[1].lower(), words[3].lower())
+                and words[2].lower() not in ("vpwr", "vgnd", "eq", "eqb")]
+    gates = {words[2].lower() for _, words in inverter}
+    if len(inverter) != 2 or len(gates) != 1:
+        raise StudyError(f"inverter B should be two devices with one gate on {output}, found {len(inverter)}")
+    gate = gates.pop()
+    for k, words in inverter:
+        words[2] = f"{gate}_offset"
+        lines[k] = " ".join(words)
     end = next((k for k in range(header[0], len(lines)) if re.match(r"(?i)^\.ends", lines[k])), None)
     if end is None:
         raise StudyError(f"the subcircuit {cell} has no .ends")
-    lines.insert(end, "Voffset q_offset q {offset}")
+    lines.insert(end, f"Voffset {gate}_offset {gate} {{offset}}")
     return "\n".join(lines) + "\n"
 
 
@@ -219,7 +222,9 @@ def nominal_deck(where: Corner, netlist: str, cell: str = "ovoid_bit_tg") -> str
                     f"meas tran resolve_{k} trig v(eq) val={where.vdd / 2} fall=1 targ d val={0.8 * where.vdd} rise=1 td={fall + 0.05:.3f}n",
                     "destroy all", "delete all"]
     control += ["alterparam offset = 0", "reset", "stop when v(decided) > 0.9", "run",
-                f"meas tran eq_power avg vvpwr#branch from={fall - 0.5:.3f}n to={fall:.3f}n",
+                # the drivers' share counts only where they deliver charge, as in the puf_eval bench
+                "let drawn = -vvpwr#branch + (abs(veq#branch) - veq#branch) / 2 + (abs(veqb#branch) - veqb#branch) / 2",
+                f"meas tran eq_power avg drawn from={fall - 0.5:.3f}n to={fall:.3f}n",
                 ".endc"]
     return _header(where, False, netlist, cell) + stimulus(90.0, 10, cell) + "\n".join(control) + "\n.end\n"
 
@@ -240,19 +245,25 @@ def mismatch_deck(where: Corner, netlist: str, first: int, count: int, cell: str
 # ==============================================================================
 # energy against the EQ operating point
 # ==============================================================================
-EVAL_BENCH = Path(__file__).parents[3] / "benches" / "puf_eval.sp"
+BENCHES = Path(__file__).parents[3] / "benches"
+
+
+def bench_body(name: str, cell: str) -> str:
+    """The shared part of a bench (benches/NAME.inc) with the cell instantiated as Xdut, without a title."""
+    path = BENCHES / f"{name}.inc"
+    if not path.is_file():
+        raise StudyError(f"bench body {path} does not exist")
+    return path.read_text().split("\n", 1)[1] + f"\nXdut EQ EQB RWL BL BLB VPWR VGND {cell}\n"
 
 
 def evaluation_energy_fj(where: Corner, netlist: str, t_eq_ns: float, folder: Path,
                          cell: str = "ovoid_bit_tg") -> float:
     """energy_fj of the puf_eval bench at the given EVAL width, nominal models."""
-    body = EVAL_BENCH.read_text().split("\n", 1)[1]
-    body, count = re.subn(r"(?m)^\.param t_eq\s*=.*$", f".param t_eq    = {t_eq_ns}n", body)
-    body, cells = re.subn(r"(?m)^(Xdut EQ EQB RWL BL BLB VPWR VGND) ovoid_bit_tg$", rf"\1 {cell}", body)
-    if (count, cells) != (1, 1):
-        raise StudyError(f"bench {EVAL_BENCH} has no single .param t_eq and Xdut line")
+    body, count = re.subn(r"(?m)^\.param t_eq\s*=.*$", f".param t_eq    = {t_eq_ns}n", bench_body("puf_eval", cell))
+    if count != 1:
+        raise StudyError("bench puf_eval has no single .param t_eq")
     deck = (f"* puf_eval at {t_eq_ns} ns\n{fet_models(where.process, False)}.temp {where.temp}\n"
-            f".option gmin=1e-15\n.param vdd={where.vdd}\n{netlist}\n{body}")
+            f".option gmin=1e-15\n.param vdd={where.vdd}\n{netlist}\n{body}.end\n")
     return measure(run(deck, folder, "energy"), "energy_fj")
 
 
@@ -277,7 +288,8 @@ class CornerResult:
     tau_ns:      float
     t0_ns:       float
     eq_power_uw: float
-    offsets_mv:  list[float]
+    offsets_mv:  list[float]     # of the samples whose decision flips within the bracket
+    unbracketed: int = 0         # samples whose decision does not flip within it
 
     @property
     def bias(self) -> float:
@@ -310,7 +322,7 @@ def echoed(text: str, name: str) -> float:
     """A value echoed as 'name = value'; the bisection echoes 'unbracketed' when its range holds no flip."""
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
     if "unbracketed" in found:
-        raise SimulationError(f"{name}: the decision does not flip within +-{OFFSET_RANGE} V")
+        raise SimulationError(f"{name}: the decision does not flip within the bisection's bracket")
     if len(found) != 1:
         raise SimulationError(f"ngspice printed {name} {len(found)} times")
     try:
@@ -325,15 +337,27 @@ def nominal_session(where: Corner, netlist: str, out: Path, cell: str = "ovoid_b
     flip = echoed(nominal, "nominal_offset")
     times = [measure(nominal, f"resolve_{k}") * 1e9 for k in range(len(DELTAS_MV))]
     tau, t0 = fit_time_constant(list(DELTAS_MV), times)
-    power = -measure(nominal, "eq_power") * where.vdd * 1e6
+    power = measure(nominal, "eq_power") * where.vdd * 1e6
     return flip, tau, t0, power
 
 
+def sample_offset(text: str, name: str) -> float | None:
+    """A sample's flip offset in mV, or None when its decision does not flip within the bracket.
+
+    Such a sample does not resolve at one end of the bracket or keeps one
+    decision across it, as the pass-transistor cell's sample 15 does at
+    ss_n40C_1v60; it is counted and judged, never given an offset.
+    """
+    if re.search(rf"^{re.escape(name)} = unbracketed\s*$", text, re.M):
+        return None
+    return echoed(text, name)
+
+
 def mismatch_session(where: Corner, netlist: str, first: int, count: int, out: Path,
-                     cell: str = "ovoid_bit_tg") -> list[float]:
-    """Flip offsets in mV of samples first to first + count - 1."""
+                     cell: str = "ovoid_bit_tg") -> list[float | None]:
+    """Flip offsets in mV of samples first to first + count - 1, None where unbracketed."""
     text = run(mismatch_deck(where, netlist, first, count, cell), out / where.name / f"mismatch_{first}", "bisection")
-    return [echoed(text, f"offset_{k}") for k in range(first, first + count)]
+    return [sample_offset(text, f"offset_{k}") for k in range(first, first + count)]
 
 
 def submit_corners(pool: Executor, corners: list[Corner], netlist: str, samples: int,
@@ -346,8 +370,9 @@ def submit_corners(pool: Executor, corners: list[Corner], netlist: str, samples:
         spreads = [pool.submit(mismatch_session, where, netlist, first, count, out, cell) for first, count in chunks]
 
         def gather(where=where, nominal=nominal, spreads=spreads) -> CornerResult:
-            offsets = [value for future in spreads for value in future.result()]
-            return CornerResult(where, *nominal.result(), offsets)
+            found = [value for future in spreads for value in future.result()]
+            offsets = [value for value in found if value is not None]
+            return CornerResult(where, *nominal.result(), offsets, len(found) - len(offsets))
         pending[where.name] = gather
     return pending
 
@@ -355,34 +380,44 @@ def submit_corners(pool: Executor, corners: list[Corner], netlist: str, samples:
 def run_corner(where: Corner, netlist: str, samples: int, out: Path) -> CornerResult:
     """One corner's sessions, one after another."""
     flip, tau, t0, power = nominal_session(where, netlist, out)
-    offsets = mismatch_session(where, netlist, FIRST_SEED, samples, out) if samples else []
-    return CornerResult(where, flip, tau, t0, power, offsets)
+    found = mismatch_session(where, netlist, FIRST_SEED, samples, out) if samples else []
+    offsets = [value for value in found if value is not None]
+    return CornerResult(where, flip, tau, t0, power, offsets, len(found) - len(offsets))
 
 
 # ==============================================================================
 # report
 # ==============================================================================
-def judgements(results: list[CornerResult], samples: int) -> list[Judged]:
+def study_name(cell: str) -> str:
+    """Name of the evaluation study of a cell in its keys, such as evaluation_bit_tg."""
+    return f"evaluation_{cell.removeprefix('ovoid_')}"
+
+
+def judgements(results: list[CornerResult], samples: int, cell: str = "ovoid_bit_tg") -> list[Judged]:
     """Bias, t_res of the 8 x 8 macro and the fraction of ones, at every corner."""
+    study = study_name(cell)
     items = []
     for result in results:
         name = result.corner.name
         bias = result.bias
-        items.append(judged("evaluation", "bias", name, samples, bias > BIAS_LIMIT,
+        items.append(judged(study, "bias", name, samples, bias > BIAS_LIMIT,
                             f"bias {bias:.3f} of sigma, target at most {BIAS_LIMIT}"))
         t_res = result.t_res_ns(MACROS[T_RES_MACRO])
-        items.append(judged("evaluation", f"t_res_{T_RES_MACRO}", name, samples, t_res > T_RES_LIMIT_NS,
+        items.append(judged(study, f"t_res_{T_RES_MACRO}", name, samples, t_res > T_RES_LIMIT_NS,
                             f"t_res of the {T_RES_MACRO} macro {t_res:.2f} ns, budget at most {T_RES_LIMIT_NS:.0f} ns"))
         ones = sum(1 for offset in result.offsets_mv if offset < 0)
         low, high = uniformity_bounds(samples)
-        items.append(judged("evaluation", "uniformity", name, samples, not uniformity_met(ones, samples),
+        items.append(judged(study, "uniformity", name, samples, not uniformity_met(ones, samples),
                             f"{ones} ones of {samples}, bounds {low:.3f} to {high:.3f}"))
+        items.append(judged(study, "bracketed", name, samples, result.unbracketed > 0,
+                            f"{result.unbracketed} of {samples} samples do not flip within +-{OFFSET_RANGE * 1e3:.0f} mV "
+                            "at the input of inverter B, target 0"))
     return items
 
 
-def report(results: list[CornerResult], samples: int) -> tuple[list[str], list[Judged]]:
+def report(results: list[CornerResult], samples: int, cell: str = "ovoid_bit_tg") -> tuple[list[str], list[Judged]]:
     sizes = list(MACROS)
-    lines = ["# Generated by python -m ovoid_seed.study.evaluation on the extracted ovoid_bit_tg.",
+    lines = [f"# Generated by python -m ovoid_seed.study.evaluation on the extracted {cell}.",
              f"# EVAL width {bench_time_ns('t_eq')} ns, {samples} mismatch samples (seeds {FIRST_SEED} to "
              f"{FIRST_SEED + samples - 1}), {STEPS} bisection steps over +-{OFFSET_RANGE * 1e3:.0f} mV.",
              f"{'corner':<14} {'bias mV':>8} {'sigma mV':>9} {'bias/sigma':>10} {'tau ns':>7} "
@@ -393,7 +428,7 @@ def report(results: list[CornerResult], samples: int) -> tuple[list[str], list[J
         lines.append(f"{result.corner.name:<14} {result.nominal_mv:>8.3f} {sigma:>9.3f} {result.bias:>10.3f} "
                      f"{result.tau_ns:>7.3f} " + " ".join(f"{result.t_res_ns(MACROS[size]):>12.2f}" for size in sizes)
                      + f" {ones:>3}/{samples:<3} {result.eq_power_uw:>7.3f}")
-    items = judgements(results, samples)
+    items = judgements(results, samples, cell)
     lines.append(f"# targets: bias at most {BIAS_LIMIT} of sigma; t_res of the {T_RES_MACRO} macro at most "
                  f"{T_RES_LIMIT_NS:.0f} ns, from the fitted tau and the normal fit of the offsets, so that every bit "
                  f"of {MACRO_YIELD:.1%} of macros has resolved; fraction of ones within three binomial sigma; at "

@@ -243,21 +243,36 @@ def censored_normal(values: list[float], below: int, above: int, bound: float) -
     def likelihood(mean: np.ndarray, sigma: np.ndarray) -> np.ndarray:
         z = (exact[None, :] - mean[:, None]) / sigma[:, None]
         total = -0.5 * (z * z).sum(axis=1) - len(exact) * np.log(sigma)
-        upper = np.array([phi(-(bound - m) / s) for m, s in zip(mean, sigma)])
-        lower = np.array([phi((-bound - m) / s) for m, s in zip(mean, sigma)])
-        with np.errstate(divide="ignore"):
-            return total + above * np.log(upper) + below * np.log(lower)
+        # a side with no sample adds nothing, even where its probability underflows to zero
+        if above:
+            total = total + above * np.array([log_phi(-(bound - m) / s) for m, s in zip(mean, sigma)])
+        if below:
+            total = total + below * np.array([log_phi((-bound - m) / s) for m, s in zip(mean, sigma)])
+        return total
 
-    centre, width = float(exact.mean()), bound
-    log_sigma, log_width = math.log(max(float(exact.std(ddof=1)), bound / 10)), 3.0
-    for _ in range(8):
+    def best_of(centre: float, width: float, log_sigma: float, log_width: float) -> tuple[float, float, int]:
         means = np.linspace(centre - width, centre + width, 41)
         sigmas = np.exp(np.linspace(log_sigma - log_width, log_sigma + log_width, 41))
         grid_mean, grid_sigma = np.meshgrid(means, sigmas, indexing="ij")
         values_grid = likelihood(grid_mean.ravel(), grid_sigma.ravel()).reshape(grid_mean.shape)
         best = np.unravel_index(int(np.argmax(values_grid)), values_grid.shape)
-        if best[1] in (0, len(sigmas) - 1) and width == bound:
-            raise FigureError("the censored fit's sigma lies at the edge of its search")
-        centre, log_sigma = float(means[best[0]]), float(np.log(sigmas[best[1]]))
+        edge = -1 if best[1] == 0 else 1 if best[1] == len(sigmas) - 1 else 0
+        return float(means[best[0]]), float(np.log(sigmas[best[1]])), edge
+
+    # The first window spans a factor of e^6 around the spread within the bound. A cell whose
+    # bound is a small part of its sigma has few values inside, so the window moves by its own
+    # span toward the edge where the best lies, at most twice, before it narrows.
+    centre, width = float(exact.mean()), bound
+    start, log_width = math.log(max(float(exact.std(ddof=1)), bound / 10)), 3.0
+    for shift in range(3):
+        centre, log_sigma, edge = best_of(float(exact.mean()), bound, start, log_width)
+        if not edge:
+            break
+        start += 2 * log_width * edge
+    else:
+        raise FigureError("the censored fit's sigma lies at the edge of its search")
+    width, log_width = width / 4, log_width / 4
+    for _ in range(7):
+        centre, log_sigma, _ = best_of(centre, width, log_sigma, log_width)
         width, log_width = width / 4, log_width / 4
     return centre, math.exp(log_sigma)

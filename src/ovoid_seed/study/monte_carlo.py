@@ -38,6 +38,7 @@ as a flip.
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -48,7 +49,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ovoid_seed.pdk.rules import EVAL_WIDTH_NS
+from ovoid_seed.pdk.rules import BIT_CELL, EVAL_WIDTH_NS
 from ovoid_seed.study import evaluation
 from ovoid_seed.study.evaluation import StudyError, fit_time_constant, macro_quantile, offset_netlist, \
     small_offset_quantile, uniformity_bounds
@@ -62,6 +63,8 @@ PROCESSES  = ("tt", "ss")
 TEMPS      = (-40.0, 25.0, 125.0)
 SUPPLIES   = (1.62, 1.80, 1.98)
 REFERENCE  = "tt_025C_1v80"
+T_RES_CORNER = "ss_n40C_1v60"  # where t_res of the candidates is compared
+FIGURES    = "figures.json"    # the run's figures for the candidate selection, in its out folder
 WORD_BITS  = 64                # rows x columns of the default macro, one instance of the word
 
 # ------------------------------------------------------------------ targets
@@ -80,19 +83,34 @@ CHUNK       = 16               # mismatch samples a session
 
 # ------------------------------------------------------------------ flip offset of each sample
 SEARCH_SIGMAS = 4.5            # a sample that keeps its bit this many sigma_n toward its flip point is certain
-SEARCH_STEPS  = 6              # bisection steps within that bound
+SEARCH_STEPS  = 6              # least bisection steps within that bound
+SEARCH_FINE   = 8              # steps continue until they reach sigma_n over this
+# The spread of the offsets is fitted from the samples within the bound. The gate-diffusion-input cell
+# has a sigma_n under 1 mV against offsets of about 90 mV, and 4.5 sigma_n held one sample of 64 at
+# ss_n40C_1v62 (schematic), so the bound is never less than this.
+SEARCH_FLOOR_MV = 12.0
 
 # ------------------------------------------------------------------ calibration
-CAL_RANGE_MV  = 50.0
-CAL_STEPS     = 16             # 1.5 uV, well inside the least calibration offset
+# The bracket holds the flip point of a biased cell too: the widened pull-down fault moves the
+# gate-diffusion-input cell's to +96 mV at tt_025C_1v80.
+CAL_RANGE_MV  = 500.0
+CAL_STEPS     = 20             # 1 uV, well inside the least calibration offset
 CAL_DELTAS_MV = (0.01, 0.03, 0.1, 0.3, 1.0)   # beyond the flip point; they set the fitted tau and t0
 CAL_WINDOW_NS = 400.0
+# The gate-diffusion-input cell resolves with a tau near 20 ps, so its resolve times 0.01 to 1 mV beyond
+# the flip point differ by under 0.1 ns; at the 50 ps step they did not fall with the offset
+# (tt_025C_1v98, schematic), at 5 ps they fit a tau of 21 ps.
+CAL_STEP_PS   = 5
 WINDOW_FLOOR_MV = 1e-6         # an evaluation runs until an offset this small would have resolved
 
 # ------------------------------------------------------------------ noise
 NOISE_FROM_HZ   = 1e6          # thermal band of the noise analysis
 NOISE_TO_HZ     = 1e13
 NOISE_RELEASE_NS = 0.5         # EQ high from the DC point, released here
+# The gate-diffusion-input pair is unstable at its trip point with EQ low, and a DC solution may
+# land on a latched state instead (a review run found Q 1.39 V and QB 0.095 V), so the noise point
+# must hold Q and QB within this of each other.
+NOISE_POINT_SPLIT_V = 1e-3
 # The greatest step up to a quarter of the node's period is taken. noise_study with 248 runs and EQ
 # released at 1 ns gave sigma_n at tt_025C_1v80 of 2.88 and 3.01 mV (+-0.35) at 10 and 25 ps, and 2.39
 # at 50 ps, past that quarter; at ss_n40C_1v62 5.08, 4.99 and 5.27 mV (+-0.55) at 20, 50 and 100 ps.
@@ -167,9 +185,9 @@ def noise_sources(loop_a: float, equaliser_a: float, step_ps: int) -> list[str]:
     return lines
 
 
-def equaliser_devices(netlist: str, cell: str) -> set[str]:
-    """Instance names, in lower case, of the cell's devices whose gate is EQ or EQB."""
-    inside, found = False, set()
+def cell_devices(netlist: str, cell: str) -> list[list[str]]:
+    """The words of every transistor line inside the cell's subcircuit."""
+    inside, found = False, []
     for line in netlist.splitlines():
         words = line.split()
         if not words:
@@ -178,8 +196,14 @@ def equaliser_devices(netlist: str, cell: str) -> set[str]:
             inside = len(words) > 1 and words[1] == cell
         elif words[0].lower().startswith(".ends"):
             inside = False
-        elif inside and words[0][0] in "Xx" and len(words) >= 6 and "fet_" in line and words[2].upper() in ("EQ", "EQB"):
-            found.add(words[0].lower())
+        elif inside and words[0][0] in "Xx" and len(words) >= 6 and "fet_" in line:
+            found.append(words)
+    return found
+
+
+def equaliser_devices(netlist: str, cell: str) -> set[str]:
+    """Instance names, in lower case, of the cell's devices whose gate is EQ or EQB."""
+    found = {words[0].lower() for words in cell_devices(netlist, cell) if words[2].upper() in ("EQ", "EQB")}
     if not found:
         raise StudyError(f"{cell} has no device with its gate on EQ or EQB")
     return found
@@ -255,21 +279,33 @@ def setting(where: Corner, q_start: int = 1, offset: str | None = None, seed: in
     return lines + ["reset"] + condition(where)
 
 
+def stopped_tran(threshold: float, step_ps: int, window_ns: float) -> list[str]:
+    """A transient that stops once v(decided) passes threshold, run again once if it stopped at its start.
+
+    Without a reset between runs, ngspice now and then interrupts a transient at
+    its first point after the one before it stopped (two runs in about 15,000
+    of the candidates' mismatch sessions), which would leave the start's sign
+    as the decision.
+    """
+    run = [f"stop when v(decided) > {threshold}", f"tran {step_ps}p {window_ns:.3f}n"]
+    return run + ["if length(time) lt 3", "  destroy all", "  delete all"] + ["  " + line for line in run] + ["end"]
+
+
 def transient(label: str, window_ns: float, threshold: float, noise_seed: int | None = None,
-              keep: list[str] | None = None) -> list[str]:
+              keep: list[str] | None = None, step_ps: int = STEP_PS) -> list[str]:
     """One transient that stops once resolved, echoing its last two points and the sign of Q - QB.
 
     keep holds lines run before the vectors are destroyed, which may read last.
     """
     lines = [f"setseed {noise_seed}"] if noise_seed is not None else []
-    return lines + [f"stop when v(decided) > {threshold}", f"tran {STEP_PS}p {window_ns:.3f}n",
+    return lines + stopped_tran(threshold, step_ps, window_ns) + [
                     "let n = length(time)", "let level = v(decided)", "let split = v(xdut.q) - v(xdut.qb)",
                     "let t1 = time[n - 2]", "let t2 = time[n - 1]", "let r1 = level[n - 2]", "let r2 = level[n - 1]",
                     "let last = split[n - 1]", f'echo "{label} = $&t1 $&t2 $&r1 $&r2 $&last"'] + (keep or []) + [
                     "destroy all", "delete all"]
 
 
-def search(label: str, window_ns: float, bound_mv: float) -> list[str]:
+def search(label: str, window_ns: float, bound_mv: float, steps: int = SEARCH_STEPS) -> list[str]:
     """Flip offset of the sample at the condition, as a share of bound_mv toward its flip point.
 
     Runs after the evaluation at zero offset from Q = 1, whose decision is in
@@ -278,12 +314,12 @@ def search(label: str, window_ns: float, bound_mv: float) -> list[str]:
     turns. The source is altered in place, so the mismatch stays drawn.
     """
     def decide(value: str) -> list[str]:
-        return [f"alter v.xdut.voffset dc = {value}", f"stop when v(decided) > {RESOLVED}",
-                f"tran {STEP_PS}p {window_ns:.3f}n", "let split = v(xdut.q) - v(xdut.qb)",
+        return [f"alter v.xdut.voffset dc = {value}"] + stopped_tran(RESOLVED, STEP_PS, window_ns) + [
+                "let split = v(xdut.q) - v(xdut.qb)",
                 "let sign = split[length(split) - 1]"]
     lines = decide("$toward") + ["if (sign gt 0) eq $up", f'  echo "{label} = far"', "else",
                                  "  set low = 0", "  set high = 1", "  destroy all", "  delete all",
-                                 f"  repeat {SEARCH_STEPS}", "    let middle = ($low + $high) / 2",
+                                 f"  repeat {steps}", "    let middle = ($low + $high) / 2",
                                  '    set middle = "$&middle"', "    let applied = $middle * $toward",
                                  '    set applied = "$&applied"']
     lines += ["    " + line for line in decide("$applied")]
@@ -322,11 +358,15 @@ def outcome(text: str | dict[str, list[str]], label: str, threshold: float, star
         t1, t2, r1, r2, last = (float(value) for value in values)
     except ValueError:
         raise SimulationError(f"ngspice printed {label} = {found[0]!r}, which is not five numbers") from None
-    if not t2 > t1 or not all(math.isfinite(v) for v in (r1, r2, last)):
+    if not t2 >= t1 or not all(math.isfinite(v) for v in (r1, r2, last)):
         raise SimulationError(f"{label}: the last two points {t1} and {t2} s do not advance")
     decision = 1 if last > 0 else 0
     if r2 <= threshold:
         return Outcome(decision, None)
+    if t2 == t1:
+        # ngspice repeats a breakpoint, such as the end of the EQ edge, and a run that
+        # passes the threshold there stops on the repeated point: the crossing is that point
+        return Outcome(decision, t2 * 1e9 - start_ns)
     if r1 > threshold:
         raise SimulationError(f"{label}: the run passed the threshold before its last step")
     crossing = t1 + (threshold - r1) * (t2 - t1) / (r2 - r1)
@@ -368,7 +408,7 @@ def bisection_lines(decide, low: float, high: float, steps: int, label: str) -> 
 
 def calibration_deck(cell: str, netlist: str, where: Corner) -> str:
     def decide(value: str) -> list[str]:
-        return setting(where, 1, value) + [f"stop when v(decided) > {RESOLVED}", f"tran {STEP_PS}p {CAL_WINDOW_NS}n",
+        return setting(where, 1, value) + stopped_tran(RESOLVED, CAL_STEP_PS, CAL_WINDOW_NS) + [
                                            "let split = v(xdut.q) - v(xdut.qb)", "let sign = split[length(split) - 1]"]
     bound = CAL_RANGE_MV / 1000
     lines = [".control", "set noaskquit"] + bisection_lines(decide, -bound, bound, CAL_STEPS, "flip")
@@ -376,7 +416,8 @@ def calibration_deck(cell: str, netlist: str, where: Corner) -> str:
     for sign, side in ((1, "plus"), (-1, "minus")):
         for k, delta in enumerate(CAL_DELTAS_MV):
             lines += [f"let applied = ($flip + {sign * delta}) / 1000", 'set applied = "$&applied"']
-            lines += setting(where, 1, "$applied") + transient(f"{side}_{k}", CAL_WINDOW_NS, RESOLVED)
+            lines += setting(where, 1, "$applied") + transient(f"{side}_{k}", CAL_WINDOW_NS, RESOLVED,
+                                                               step_ps=CAL_STEP_PS)
     lines += [".endc", ".end"]
     return deck_head(cell, netlist, where.process, False) + "\n".join(lines) + "\n"
 
@@ -407,7 +448,8 @@ def calibrate(cell: str, netlist: str, where: Corner, out: Path) -> Calibrated:
 # mismatch sessions
 # ==============================================================================
 def mismatch_deck(cell: str, netlist: str, process: str, samples: range, conditions: list[Corner],
-                  windows: dict[str, float], bounds: dict[str, float] | None = None) -> str:
+                  windows: dict[str, float], bounds: dict[str, float] | None = None,
+                  steps: dict[str, int] | None = None) -> str:
     """Both starts of every sample at every condition, and with bounds in mV the search for its flip offset."""
     def keep(name: str) -> list[str]:
         toward = bounds[name] / 1000
@@ -424,7 +466,8 @@ def mismatch_deck(cell: str, netlist: str, process: str, samples: range, conditi
                 label, window = f"{sample}_{where.name}", windows[where.name]
                 if q_start and bounds:
                     lines += transient(f"e_{label}_1", window, RESOLVED, keep=keep(where.name))
-                    lines += search(f"o_{label}", window, bounds[where.name])
+                    lines += search(f"o_{label}", window, bounds[where.name],
+                                    (steps or {}).get(where.name, SEARCH_STEPS))
                 elif q_start:
                     lines += transient(f"e_{label}_1", window, RESOLVED)
                 else:
@@ -457,10 +500,12 @@ class Session:
 
 
 def mismatch_session(cell: str, netlist: str, process: str, samples: range, conditions: list[Corner],
-                     windows: dict[str, float], out: Path, bounds: dict[str, float] | None = None) -> Session:
+                     windows: dict[str, float], out: Path, bounds: dict[str, float] | None = None,
+                     steps: dict[str, int] | None = None) -> Session:
     """Outcomes of the samples at the conditions from both starts, and with bounds their flip offsets."""
     folder = out / "mismatch" / f"{process}_{samples.start}_{conditions[0].name}_{len(conditions)}"
-    text = echoes(run(mismatch_deck(cell, netlist, process, samples, conditions, windows, bounds), folder, "evaluation"))
+    text = echoes(run(mismatch_deck(cell, netlist, process, samples, conditions, windows, bounds, steps), folder,
+                      "evaluation"))
     outcomes = {(where.name, sample, q_start): outcome(text, f"e_{sample}_{where.name}_{q_start}", RESOLVED, eq_fall_ns())
                 for sample in samples for where in conditions for q_start in (1, 0)}
     if not bounds:
@@ -490,13 +535,29 @@ class NoiseResult:
     undecided:    int = 0
 
 
+def pulls_down_to_eq(netlist: str, cell: str) -> bool:
+    """True when a pull-down of the pair takes its source from EQ, as in the gate-diffusion-input cell."""
+    return any("nfet_" in " ".join(words) and words[2].upper() not in ("EQ", "EQB")
+               and "EQ" in (words[1].upper(), words[3].upper()) for words in cell_devices(netlist, cell))
+
+
 def analysis_deck(cell: str, netlist: str, where: Corner) -> str:
+    """Noise and transfer at the equalised point: the pair at its trip point, its loop closed, the equaliser on.
+
+    Where the pull-downs take their source from EQ, the loop is closed only
+    with EQ low, so EQ is held at 0 there while EQB stays low and the
+    equaliser on. That is the point through which such a pair passes as EQ
+    falls and it decides.
+    """
     extra = ["Iac_q VGND q dc 0 ac {ac_q}", "Iac_qb VGND qb dc 0 ac {ac_qb}"]
     head = deck_head(cell, netlist, where.process, False, released_ns=1e6, extra=extra)
+    if pulls_down_to_eq(netlist, cell):
+        head = head.replace("Beq EQ 0 V = v(shape) * v(vpwr)", "Beq EQ 0 V = 0")
     head = head.replace(".param q_start=1 offset=0", ".param q_start=1 offset=0 ac_q=0 ac_qb=0")
     decades = f"{NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}"
     lines = [".control", "set noaskquit"]
-    lines += setting(where) + ["op", "let equalised = v(xdut.q)", "print equalised",
+    lines += setting(where) + ["op", "let equalised = v(xdut.q)", "print equalised", "let held = v(xdut.q) - v(xdut.qb)",
+                               "print held",
                                f"noise v(xdut.q, xdut.qb) vnoise_in dec 20 {decades} 1", "print all"]
     for node in ("q", "qb"):
         lines += [f"alterparam ac_{node} = 1", f"alterparam ac_{'qb' if node == 'q' else 'q'} = 0"]
@@ -522,6 +583,10 @@ def analyse_noise(cell: str, netlist: str, where: Corner, out: Path) -> NoiseRes
     """Output noise at the equalised point and the sampled sources that carry it."""
     folder = out / "noise" / where.name / "analysis"
     text = run(analysis_deck(cell, netlist, where), folder, "noise")
+    held = measure(text, "held")
+    if abs(held) > NOISE_POINT_SPLIT_V:
+        raise StudyError(f"{where.name}: the pair sits {held * 1e3:.1f} mV apart at its noise point, latched "
+                         "instead of at its trip point")
     total = measure(text, "onoise_total")
     frequency, gain_q = read_transfer(folder / "transfer_q.txt")
     frequency_b, gain_qb = read_transfer(folder / "transfer_qb.txt")
@@ -643,7 +708,7 @@ def split_deck(cell: str, netlist: str, where: Corner, flip_mv: float, beyond_mv
 
     def decide(value: str) -> list[str]:
         return [f"alterparam split = {value}"] + setting(where, 1, f"{applied:.9g}") + [
-            f"stop when v(decided) > {RESOLVED}", f"tran {STEP_PS}p {CAL_WINDOW_NS}n",
+            *stopped_tran(RESOLVED, STEP_PS, CAL_WINDOW_NS),
             "let difference = v(xdut.q) - v(xdut.qb)", "let sign = difference[length(difference) - 1]"]
     lines = [".control", "set noaskquit"] + bisection_lines(decide, -4 * beyond_mv / 1000, 0.0, CAL_STEPS, "split")
     return head + "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -666,6 +731,7 @@ class ConditionFigures:
     evaluations: int
     unresolved:  int
     near:        int                         # samples within the search bound of their flip point
+    sigma_mv:    float                       # mismatch sigma of the samples' flip offsets
     probability: dict[int, float]            # sample to P(one), where its evaluation from Q = 1 resolved
     decisions:   dict[tuple[int, int], int]  # (sample, q_start) to the resolved decision
     flips:       int = 0                     # resolved evaluations against the reference bit, without noise
@@ -703,7 +769,7 @@ def condition_figures(calibrated: Calibrated, sigma_n: float, session: Session, 
             offset = offsets[k]
             probability[k] = float(kept[(k, 1)].decision) if offset is None else one_probability(offset, sigma_n)
     return ConditionFigures(calibrated.where, t_res, 2 * len(samples), 2 * len(samples) - len(kept), len(exact),
-                            probability, {key: result.decision for key, result in kept.items()})
+                            sigma, probability, {key: result.decision for key, result in kept.items()})
 
 
 def reliability(figures: dict[str, ConditionFigures], reference: str) -> dict[int, int]:
@@ -753,10 +819,17 @@ class Settings:
 
 
 def search_bound(sigma_n: float) -> float:
-    """Search bound of a condition in mV: SEARCH_SIGMAS sigma_n, rounded up to a whole mV."""
+    """Search bound of a condition in mV: SEARCH_SIGMAS sigma_n, rounded up to a whole mV, at least SEARCH_FLOOR_MV."""
     if not sigma_n > 0:
         raise StudyError(f"a search bound needs a positive sigma_n, not {sigma_n}")
-    return float(math.ceil(SEARCH_SIGMAS * sigma_n))
+    return max(float(math.ceil(SEARCH_SIGMAS * sigma_n)), SEARCH_FLOOR_MV)
+
+
+def search_steps(bound: float, sigma_n: float) -> int:
+    """Bisection steps within the bound: at least SEARCH_STEPS, and down to sigma_n / SEARCH_FINE."""
+    if not sigma_n > 0 or not bound > 0:
+        raise StudyError(f"search steps need a positive bound and sigma_n, not {bound} and {sigma_n}")
+    return max(SEARCH_STEPS, math.ceil(math.log2(bound * SEARCH_FINE / sigma_n)))
 
 
 def chunks(first: int, last: int) -> list[range]:
@@ -770,16 +843,21 @@ def reference_outcomes(pool: ThreadPoolExecutor, settings: Settings, first: int,
                         {where.name: calibrated.window_ns}, settings.out) for part in chunks(first, last)]
 
 
-def uniformity_item(decisions: dict[tuple[int, int], int], samples: int) -> Judged:
+def study_name(cell: str) -> str:
+    """Name of the Monte Carlo study of a cell in its keys, such as monte_carlo_bit_tg."""
+    return f"monte_carlo_{cell.removeprefix('ovoid_')}"
+
+
+def uniformity_item(decisions: dict[tuple[int, int], int], samples: int, cell: str) -> Judged:
     ones = sum(decisions.values())
     fraction = ones / len(decisions)
     low, high = uniformity_bounds(samples)
-    return judged("monte_carlo", "uniformity", REFERENCE, samples, not low <= fraction <= high,
+    return judged(study_name(cell), "uniformity", REFERENCE, samples, not low <= fraction <= high,
                   f"fraction of ones {fraction:.4f} ({ones} of {len(decisions)} resolved evaluations of "
                   f"{samples} samples), bounds {low:.4f} to {high:.4f}")
 
 
-def study(settings: Settings) -> tuple[list[str], list[Judged]]:
+def study(settings: Settings) -> tuple[list[str], list[Judged], dict]:
     conditions = grid()
     names = [where.name for where in conditions]
     if REFERENCE not in names:
@@ -805,11 +883,13 @@ def study(settings: Settings) -> tuple[list[str], list[Judged]]:
                                              settings.out / "evaluation", settings.cell)
         noise = {name: future.result() for name, future in noises.items()}
         bounds = {name: search_bound(item.curve.sigma_mv) for name, item in noise.items()}
+        steps = {name: search_steps(bounds[name], item.curve.sigma_mv) for name, item in noise.items()}
         sessions = []
         for process in reversed(PROCESSES):
             ours = [where for where in conditions if where.process == process]
             sessions += [pool.submit(mismatch_session, settings.cell, settings.netlist, process, part, ours, windows,
-                                     settings.out, {where.name: bounds[where.name] for where in ours})
+                                     settings.out, {where.name: bounds[where.name] for where in ours},
+                                     {where.name: steps[where.name] for where in ours})
                          for part in chunks(FIRST_SEED, FIRST_SEED + settings.samples - 1)]
         merged = Session({}, {}, {})
         for future in sessions + extra:
@@ -842,7 +922,8 @@ def study(settings: Settings) -> tuple[list[str], list[Judged]]:
 def report(settings: Settings, conditions: list[Corner], calibrated: dict[str, Calibrated],
            noise: dict[str, NoiseResult], figures: dict[str, ConditionFigures], broad: dict[tuple[int, int], int],
            bits: dict[int, int], reference_bits: list[int], differing: list[int], following: list[int],
-           corner_results: list[evaluation.CornerResult], energy_fj: float, wall: float) -> tuple[list[str], list[Judged]]:
+           corner_results: list[evaluation.CornerResult], energy_fj: float,
+           wall: float) -> tuple[list[str], list[Judged], dict]:
     n, n_ref = settings.samples, settings.reference
     counts = majority_counts()
     items: list[Judged] = []
@@ -890,45 +971,46 @@ def report(settings: Settings, conditions: list[Corner], calibrated: dict[str, C
                  f"{worst_name} for N = {MAJORITY_MAX}; reference bits of {len(bits)} of {n} samples")
     lines.append(f"# least N meeting worst <= {WORST_LIMIT:.0%} and mean <= {MEAN_LIMIT:.0%}: "
                  f"{least if least is not None else f'none up to {MAJORITY_MAX}'}")
-    items.append(judged("monte_carlo", "majority_count", "all", n, least is None,
+    items.append(judged(study_name(settings.cell), "majority_count", "all", n, least is None,
                         f"least odd N meeting both reliability targets: "
                         f"{least if least is not None else f'none up to {MAJORITY_MAX}'}"))
-    items.append(judged("monte_carlo", "reliability_worst", "all", n, worst[MAJORITY_MAX] > WORST_LIMIT,
+    items.append(judged(study_name(settings.cell), "reliability_worst", "all", n, worst[MAJORITY_MAX] > WORST_LIMIT,
                         f"delivered word of N = {MAJORITY_MAX}, worst condition {worst_name} "
                         f"{100 * worst[MAJORITY_MAX]:.2f} %, target at most {100 * WORST_LIMIT:.0f} %"))
-    items.append(judged("monte_carlo", "reliability_mean", "all", n, mean[MAJORITY_MAX] > MEAN_LIMIT,
+    items.append(judged(study_name(settings.cell), "reliability_mean", "all", n, mean[MAJORITY_MAX] > MEAN_LIMIT,
                         f"delivered word of N = {MAJORITY_MAX}, mean {100 * mean[MAJORITY_MAX]:.2f} %, "
                         f"target at most {100 * MEAN_LIMIT:.0f} %"))
     lines.append("")
 
     # identity figures
     lines.append("## Identity figures")
-    items.append(uniformity_item(broad, n_ref))
+    items.append(uniformity_item(broad, n_ref, settings.cell))
     words = instances(reference_bits, WORD_BITS)
     unique = uniqueness(words)
     unique_sigma = uniqueness_sigma(len(words), WORD_BITS)
-    items.append(judged("monte_carlo", "uniqueness", "all", n_ref, abs(unique - 0.5) > 3 * unique_sigma,
+    items.append(judged(study_name(settings.cell), "uniqueness", "all", n_ref, abs(unique - 0.5) > 3 * unique_sigma,
                         f"mean fractional Hamming distance {unique:.4f} over {len(words)} words of {WORD_BITS} bits, "
                         f"target 0.5 within {3 * unique_sigma:.4f} (three sigma of its estimate)"))
     unresolved = sum(item.unresolved for item in figures.values())
     evaluations = sum(item.evaluations for item in figures.values())
-    items.append(judged("monte_carlo", "unresolved", "all", n, unresolved > 0,
+    items.append(judged(study_name(settings.cell), "unresolved", "all", n, unresolved > 0,
                         f"{unresolved} of {evaluations} evaluations not resolved within the t_res of their condition, "
                         "target 0"))
-    items.append(judged("monte_carlo", "history", "all", n, bool(differing),
+    items.append(judged(study_name(settings.cell), "history", "all", n, bool(differing),
                         f"{len(differing)} of {n} samples resolve to different bits from Q = 1 and Q = 0 somewhere "
                         f"on the grid ({len(following)} follow their start), target 0"
                         + (f"; samples {', '.join(str(k) for k in differing[:12])}" if differing else "")))
-    items.append(judged("monte_carlo", "energy", REFERENCE, n, energy_fj > ENERGY_LIMIT_FJ,
+    items.append(judged(study_name(settings.cell), "energy", REFERENCE, n, energy_fj > ENERGY_LIMIT_FJ,
                         f"supply energy of one evaluation {energy_fj:.2f} fJ at EVAL {EVAL_WIDTH_NS.value} ns, "
                         f"target at most {ENERGY_LIMIT_FJ:.0f} fJ"))
-    eval_lines, eval_items = evaluation.report(corner_results, settings.evaluation)
+    eval_lines, eval_items = evaluation.report(corner_results, settings.evaluation, settings.cell)
     items += eval_items
     for item in items:
         lines.append(f"{item.figure:<18} {item.where:<14} {'miss' if item.missed else 'met ':<4}  {item.text}")
     near = sum(item.near for item in figures.values())
-    lines.append(f"# {near} of {n * len(figures)} samples at a condition lay within {SEARCH_SIGMAS:g} sigma_n of their "
-                 f"flip point and had it bisected to 1/{2 ** SEARCH_STEPS} of that; the others keep their bit under noise")
+    lines.append(f"# {near} of {n * len(figures)} samples at a condition lay within the search bound ({SEARCH_SIGMAS:g} "
+                 f"sigma_n, at least {SEARCH_FLOOR_MV:g} mV) of their flip point and had it bisected to sigma_n / "
+                 f"{SEARCH_FINE} or finer; the others keep their bit under noise")
     lines.append("")
     lines += ["## Evaluation study at the corners of the configuration"] + [line for line in eval_lines
                                                                          if not line.startswith("# miss")
@@ -945,7 +1027,33 @@ def report(settings: Settings, conditions: list[Corner], calibrated: dict[str, C
                  "CPU s each")
     lines.append("")
     lines += [f"# miss {item.key}: {item.text}" for item in items if item.missed] or ["# no miss"]
-    return lines, items
+
+    # figures of the candidate selection
+    low, high = uniformity_bounds(n_ref)
+    slowest = next(result for result in corner_results if result.corner.name == T_RES_CORNER)
+    native = {w.name: figures[w.name].delivered[1] for w in conditions}
+    ratio = {w.name: noise[w.name].curve.sigma_mv / figures[w.name].sigma_mv for w in conditions}
+    ratio_worst = max(ratio, key=lambda name: (ratio[name], name))
+    record = {
+        "cell": settings.cell, "samples": n, "reference_samples": n_ref, "evaluation_samples": settings.evaluation,
+        "uniformity": {"value": sum(broad.values()) / len(broad), "low": low, "high": high},
+        "uniqueness": {"value": unique, "three_sigma": 3 * unique_sigma},
+        "bias": {result.corner.name: result.bias for result in corner_results},
+        "sigma_ratio": {"reference": ratio[REFERENCE], "worst": ratio[ratio_worst], "worst_at": ratio_worst},
+        "no_noise": {"worst": noiseless_value, "worst_at": noiseless_worst, "mean": noiseless_mean},
+        "one_evaluation": {"worst": worst[1], "worst_at": native_name, "mean": mean[1]},
+        "delivered": {"count": MAJORITY_MAX, "worst": worst[MAJORITY_MAX], "worst_at": worst_name,
+                      "mean": mean[MAJORITY_MAX]},
+        "native": native,
+        "least_majority": least,
+        "history": len(differing),
+        "unresolved": unresolved, "evaluations": evaluations,
+        "t_res_ns": {"corner": T_RES_CORNER, "macro": evaluation.T_RES_MACRO,
+                     "value": slowest.t_res_ns(evaluation.MACROS[evaluation.T_RES_MACRO])},
+        "energy_fj": energy_fj,
+        "eq_power_uw": {result.corner.name: result.eq_power_uw for result in corner_results},
+    }
+    return lines, items, record
 
 
 # ==============================================================================
@@ -960,7 +1068,7 @@ def uniformity_only(settings: Settings) -> tuple[list[str], Judged]:
         for future in reference_outcomes(pool, settings, FIRST_SEED, FIRST_SEED + settings.reference - 1, calibrated):
             outcomes.update(future.result().outcomes)
     decisions = {(k, q): result.decision for (_, k, q), result in outcomes.items() if result.resolve_ns is not None}
-    item = uniformity_item(decisions, settings.reference)
+    item = uniformity_item(decisions, settings.reference, settings.cell)
     return [f"uniformity {'miss' if item.missed else 'met'}: {item.text}"], item
 
 
@@ -976,7 +1084,7 @@ def parse_repeats(text: str) -> tuple[int, int]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--cell", default="ovoid_bit_tg")
+    parser.add_argument("--cell", default=BIT_CELL.value, help=f"bit cell (default {BIT_CELL.value}, the macro's)")
     parser.add_argument("--samples", type=int, default=64, help="mismatch samples over the whole grid")
     parser.add_argument("--reference-samples", type=int, default=256,
                         help=f"mismatch samples at {REFERENCE}, for uniformity and uniqueness")
@@ -1005,7 +1113,9 @@ def main(argv: list[str] | None = None) -> int:
         return 1 if item.missed else 0
 
     rows = read_pending(arguments.pending)
-    lines, items = study(settings)
+    lines, items, record = study(settings)
+    settings.out.mkdir(parents=True, exist_ok=True)
+    (settings.out / FIGURES).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     faults = judge(items, rows)
     print("\n".join(lines + [f"# pending: {fault}" for fault in faults]))
     return 1 if faults else 0
