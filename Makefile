@@ -98,7 +98,9 @@ study: views
 	    $(PYTHON) -m ovoid_seed.study.monte_carlo $(STUDY_FULL) --cell $$cell --out build/study/full/$$cell \
 	        > build/study/full/$$cell.txt || status=1; \
 	    cat build/study/full/$$cell.txt; \
-	    cp build/study/full/$$cell.txt doc/reports/monte_carlo_$${cell#ovoid_}.txt; \
+	    if grep -q '^## Speed' build/study/full/$$cell.txt; then \
+	        cp build/study/full/$$cell.txt doc/reports/monte_carlo_$${cell#ovoid_}.txt; \
+	    else echo "make study: $$cell gave no whole report, doc/reports keeps the last one"; status=1; fi; \
 	done; \
 	$(PYTHON) -m ovoid_seed.study.candidates $(foreach cell,$(CANDIDATES),build/study/full/$(cell)/figures.json) \
 	    --run "$(FULL_RUN)" --report doc/reports/candidates.txt || status=1; \

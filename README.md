@@ -110,10 +110,38 @@ The table below gives the speed of the runs, from the reports' own counts of ngs
 | run | wall | ngspice CPU s |
 |---|---|---|
 | CI counts, ovoid_bit_gdi, 8 cores | 90 s | 367 (bisection 101, evaluations 110, noise 66, calibration 89, energy 1) |
-| make study, ovoid_bit_gdi, 8 cores | 383 s | 2,983 (bisection 1,367, evaluations 1,382, noise 138, calibration 95, energy 1) |
-| make study, ovoid_bit_tg, 8 cores | 921 s | 6,716 (bisection 2,278, evaluations 3,780, noise 511, calibration 146, energy 1) |
+| make study, ovoid_bit_gdi, 8 cores | 413 s | 3,194 (bisection 1,724, evaluations 1,209, noise 160, calibration 100, energy 1) |
+| make study, ovoid_bit_pt, 8 cores | 882 s | 6,372 (bisection 2,171, evaluations 3,535, noise 507, calibration 158, energy 1) |
+| make study, ovoid_bit_tg, 8 cores | 973 s | 7,563 (bisection 2,669, evaluations 4,172, noise 546, calibration 175, energy 1) |
 
 The faults `tests/faults/widened_pull_down.patch` and `widened_pull_down_gdi.patch` widen one pull-down of ovoid_bit_tg and of ovoid_bit_gdi to 0.84 um in schematic and layout. Each `[[fault]]` in `signoff/ovoid_cells.toml` runs the uniformity test alone at 256 samples (`--uniformity-only --cell`). The patched transmission-gate cell gives 0.418 ones (214 of 512 evaluations), inside the bounds 0.406 to 0.594, so that fault is not caught and stands in `signoff/pending`. In the gate-diffusion-input cell the pull-downs race when EQ falls, so the widened one moves the nominal flip offset from -0.3 to +96 mV at tt_025C_1v80, and the patched cell gives 0.072 ones (37 of 512), which the test catches.
+
+### 3.3 Candidate selection
+
+The macro's bit cell is chosen from the three candidates by `python -m ovoid_seed.study.candidates`, which reads the `figures.json` that each candidate's Monte Carlo run leaves in its out folder. Among the cells that meet uniformity, uniqueness and the bias bound of 0.1 at every corner, it takes the one with the lowest worst-condition flip rate with noise for one evaluation. Rates within 0.05 % of the bits are a tie, which goes to the lower evaluation energy. The command writes `doc/reports/candidates.txt` and fails when the rule table's `BIT_CELL` names another cell, so the later macro steps read the choice from the rule table.
+
+The table below gives the main figures of the report, from the Monte Carlo study of each extracted cell at 1,024 samples with the same seeds (`make study`; the pass-transistor cell's study ran again with the same arguments after the evaluation study learned to count samples that never flip, and the other two were run again with that code as well).
+
+| figure | ovoid_bit_tg | ovoid_bit_pt | ovoid_bit_gdi |
+|---|---|---|---|
+| area | 28.15 um2 | 28.15 um2 | 28.15 um2 |
+| uniformity, uniqueness | 0.525, 0.502 | 0.480, 0.495 | 0.483, 0.487 |
+| sigma_n over the offsets' sigma at tt_025C_1v80, greatest | 0.119, 0.287 | 0.152, 0.380 | 0.020, 0.028 |
+| flip without noise, worst and mean | 13.72 %, 4.28 % | 17.31 %, 5.66 % | 1.07 %, 0.37 % |
+| flip with noise, one evaluation, worst and mean | 15.70 % (tt_n40C_1v62), 6.55 % | 19.51 % (ss_n40C_1v62), 8.10 % | 1.37 % (ss_125C_1v98), 0.69 % |
+| flip of the majority of 15, worst and mean | 13.88 %, 4.67 % | 17.52 %, 5.96 % | 1.08 %, 0.42 % |
+| least N meeting both targets | none | none | 1 |
+| history, unresolved | 21 of 1,024, 3 of 36,864 | 27 of 1,024, 7 of 36,864 | 0, 0 |
+| t_res of the 8 x 8 macro at ss_n40C_1v60 | 72.0 ns | 68.9 ns | 29.7 ns |
+| bias over sigma, worst corner | 0.015 | 0.012 | 0.004 |
+| energy at tt_025C_1v80 | 77.35 fJ | 78.84 fJ | 31.96 fJ |
+| EQ power at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 | 6.68, 2.39, 0.31 uW | 6.63, 2.35, 0.16 uW | 0.017, 0.018, 0.019 uW |
+
+All three meet uniformity, uniqueness and the bias bound, and ovoid_bit_gdi has the lowest worst-condition flip rate for one evaluation, 1.37 % against 15.70 % and 19.51 %. The two latch cells reorder bits between conditions even without noise (13.7 % and 17.3 %). Their pair sits at its trip point while EQ is high, where both the nfet and the pfet pairs take part in the offset with weights that change with temperature and supply; that cause was reasoned, not simulated apart. In the gate-diffusion-input cell the pull-downs race from a precharged state when EQ falls, and the sizing runs show that they carry most of the offset, whose sigma at the input of inverter B is near 80 mV against 20 mV for the latches. It draws no crowbar current while EQ is high, so its evaluation takes 32 fJ against 77 fJ.
+
+The pass-transistor cell's pass devices hand a high level to the inverter inputs only up to VPWR less a threshold raised by body effect. At ss_n40C_1v60 a sample whose pull-up has a low threshold then never resolves (sample 15 of signoff's rows, two samples in 1,024 of the evaluation study), and signoff's history_pt and resolve_time_pt rows miss. Each miss of the two cells that were not chosen stands in `signoff/pending` with its key.
+
+The sizes of each cell were set by the sizing runs named in the rule table (the Monte Carlo study on the schematic at 64 samples over the grid and 128 at tt_025C_1v80, and at 256 samples for the gate-diffusion-input cell). Least-size pull-downs and pull-ups gave the gate-diffusion-input cell its lowest worst-condition rate. Wider or longer devices lowered the mismatch that decides the race (0.84 um wide pull-downs gave 20.7 %). For the two latch cells no tried size lowered the rate within the history and energy limits.
 
 ## 4. Register views
 
