@@ -32,13 +32,13 @@ The findings below come from the design review of the architecture. The fixes ar
      - With a least-size equaliser the equalised cell keeps its previous value at the slow corners.
      - high
      - Equaliser nfet 0.80 um and pfet 0.60 um; inverters at twice the least length (P3). EVAL width 6 ns, the least in 1 ns steps at which two_start holds for 32 samples at both slow corners. The study equaliser (report doc/reports/equaliser.txt) shows the difference left by a full-swing start decaying at every corner.
-     - history spec row of signoff ovoid_cells (two_start, 32 samples at ss_100C_1v60 and ss_n40C_1v60): met, 1 in every sample. History figure of the Monte Carlo study over the whole grid: 0 of 64 samples in the CI run; 21 of 1,024 samples in make study (doc/reports/monte_carlo.txt), 19 of them following their start, 16 at ss_n40C_1v62 and all at 1.62 V, so the 6 ns EVAL width does not erase the start there for every sample. Pending row study:monte_carlo:history:all:1024. tests/test_monte_carlo.py checks the study's history against two_start's agree over the same samples.
-     - open
+     - history spec row of signoff ovoid_cells (two_start, 32 samples at ss_100C_1v60 and ss_n40C_1v60): met, 1 in every sample. History figure of the Monte Carlo study over the whole grid: 0 of 64 samples in the CI run; 21 of 1,024 samples in make study (doc/reports/monte_carlo_bit_tg.txt), 19 of them following their start, 16 at ss_n40C_1v62 and all at 1.62 V, so the 6 ns EVAL width does not erase the start there for every sample. Pending row study:monte_carlo_bit_tg:history:all:1024. tests/test_monte_carlo.py checks the study's history against two_start's agree over the same samples. The macro's cell is now ovoid_bit_gdi (section 6): 0 of 1,024 samples in make study (doc/reports/monte_carlo_bit_gdi.txt) and its history_gdi row met.
+     - closed
    * - R3
      - The slow corner for evaluation is ss at -40 C, where the pull-ups are in weak inversion and resolution takes up to about 28 ns.
      - high
      - ss_n40C_1v60 is a corner of ovoid_cells. The evaluation study fits the regeneration time constant at every corner and states t_res per macro (R12); unresolved samples fail the resolve_time row and are never dropped, and the Monte Carlo study counts an evaluation unresolved by the t_res of its condition apart from flips.
-     - resolve_time spec row (puf_eval, 32 samples at ss_n40C_1v60): met, 35.2 ns at most. Evaluation study in the Monte Carlo study: tau 5.38 ns and t_res of the 8 x 8 macro 71.7 ns over 64 samples (CI) and 72.0 ns over 1,024 (make study) at ss_n40C_1v60, over the 50 ns budget (pending rows study:evaluation:t_res_8x8:ss_n40C_1v60:64 and :1024). Unresolved evaluations: 0 of 2,304 (CI), 3 of 36,864 (make study, pending row study:monte_carlo:unresolved:all:1024). The read bench after the EVAL recovery belongs to the macro.
+     - resolve_time spec row (puf_eval, 32 samples at ss_n40C_1v60): met, 35.2 ns at most. Evaluation study in the Monte Carlo study: tau 5.38 ns and t_res of the 8 x 8 macro 71.7 ns over 64 samples (CI) and 72.0 ns over 1,024 (make study) at ss_n40C_1v60, over the 50 ns budget (pending row study:evaluation_bit_tg:t_res_8x8:ss_n40C_1v60:1024). The macro's cell ovoid_bit_gdi gives 29.7 ns over 1,024 samples, within the budget. Unresolved evaluations: 0 of 2,304 (CI), 3 of 36,864 (make study, pending row study:monte_carlo_bit_tg:unresolved:all:1024). The read bench after the EVAL recovery belongs to the macro.
      - open
    * - R4
      - CI cannot end in 60 minutes on 2 cores if the 8 x 8 read port is characterised in CI.
@@ -142,8 +142,8 @@ The findings below come from the review of the changed plan, which worked cases 
      - A single evaluation cannot meet the reliability targets once noise counts: with sigma_n near 0.3 of the mismatch sigma about one bit in ten differs between two evaluations at tt.
      - high
      - The delivered word is the bitwise majority of N evaluations, N at most 15; the study states the delivered figure for every odd N, the one-evaluation figure and the figure without noise beside it.
-     - Monte Carlo study, make study (doc/reports/monte_carlo.txt): no odd N up to 15 meets the targets; at N = 15 worst 13.9 % at tt_n40C_1v62 and mean 4.7 %, and without noise 13.7 % and 4.3 %, so bits that change sides between conditions carry the miss, not noise. CI run at 64 samples: 12.6 % and 4.5 %. Pending rows study:monte_carlo:reliability_worst, reliability_mean and majority_count at 64 and 1,024. Sizing the cell against it is the candidate study's.
-     - open
+     - Monte Carlo study, make study (doc/reports/monte_carlo_bit_tg.txt): no odd N up to 15 meets the targets; at N = 15 worst 13.9 % at tt_n40C_1v62 and mean 4.7 %, and without noise 13.7 % and 4.3 %, so bits that change sides between conditions carry the miss, not noise. CI run at 64 samples: 12.6 % and 4.5 %. Pending rows study:monte_carlo_bit_tg:reliability_worst, reliability_mean and majority_count at 1,024. The candidate study chose ovoid_bit_gdi (section 6), whose one evaluation meets both targets at 1,024 samples (worst 1.37 %, mean 0.69 %), so its least N is 1 (doc/reports/monte_carlo_bit_gdi.txt).
+     - closed
    * - R12
      - t_res as a per-bit 99.9 % quantile leaves 6.2 % of 8 x 8 macros with a bit unresolved when the wait ends.
      - high

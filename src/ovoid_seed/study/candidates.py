@@ -18,9 +18,10 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
+from ovoid_seed.leaves import LEAVES
 from ovoid_seed.pdk.rules import BIT_CELL
 
 # ------------------------------------------------------------------ rule
@@ -230,8 +231,6 @@ def report(items: list[Candidate], chosen: Candidate, reason: str, run: str) -> 
 
 
 def main(argv: list[str] | None = None) -> int:
-    from ovoid_seed.leaves import LEAVES
-
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("figures", type=Path, nargs="+", help="figures.json of each candidate's Monte Carlo run")
     parser.add_argument("--run", required=True, help="the run that made the figures, named in the report")
@@ -239,14 +238,11 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     items = []
     for path in arguments.figures:
-        try:
-            name = json.loads(path.read_text()).get("cell") if path.is_file() else None
-        except json.JSONDecodeError:
-            name = None
-        leaf = LEAVES.get(name) if isinstance(name, str) else None
-        items.append(read_candidate(path, leaf.width * leaf.height() if leaf else math.nan))
-    if any(math.isnan(item.area_um2) for item in items):
-        raise CandidateError("a candidate is not a leaf that the package draws")
+        item = read_candidate(path, math.nan)
+        if item.cell not in LEAVES:
+            raise CandidateError(f"candidate {item.cell} is not a leaf that the package draws")
+        leaf = LEAVES[item.cell]
+        items.append(replace(item, area_um2=leaf.width * leaf.height()))
     chosen, reason = choose(items)
     lines = report(items, chosen, reason, arguments.run)
     if BIT_CELL.value != chosen.cell:
