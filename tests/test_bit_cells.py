@@ -4,12 +4,11 @@
 import re
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from ovoid_seed.cli import build
 from ovoid_seed.leaves import LEAVES, bit_gdi, bit_pt, bit_tg
-from ovoid_seed.leaves.symmetry import mirror_differences
+from ovoid_seed.leaves.symmetry import layer_region, mirror_differences
 from ovoid_seed.pdk.draw import component
 from ovoid_seed.pdk.geometry import Rect
 from ovoid_seed.pdk.layers import LAYER
@@ -36,15 +35,6 @@ def write(tmp_path, name, rects):
     path = tmp_path / f"{name}.gds"
     component(cell.NAME, rects, cell.ports()).write_gds(path)
     return path
-
-
-def merged(rects, layer):
-    region = kdb.Region()
-    for rect in rects:
-        if rect.layer == layer:
-            region.insert(kdb.Box(round(rect.x0 * 1000), round(rect.y0 * 1000), round(rect.x1 * 1000),
-                                  round(rect.y1 * 1000)))
-    return region.merged()
 
 
 @pytest.fixture(scope="module")
@@ -86,12 +76,12 @@ def test_crossing_groups_are_mirror_images_one_track_apart(name):
 def test_moving_one_shape_off_the_mirror_fails(tmp_path, name, layer):
     cell, _ = CELLS[name]
     symmetric = list(cell.shapes()["symmetric"])
-    before = merged(symmetric, layer)
+    before = layer_region(symmetric, layer)
     # the largest shape of the layer whose move changes the layer, since others may cover a shape
     for index in sorted((i for i, rect in enumerate(symmetric) if rect.layer == layer),
                         key=lambda i: -(symmetric[i].x1 - symmetric[i].x0) * (symmetric[i].y1 - symmetric[i].y0)):
         moved = symmetric[:index] + [symmetric[index].moved(dx=0.005)] + symmetric[index + 1:]
-        if not (merged(moved, layer) ^ before).is_empty():
+        if not (layer_region(moved, layer) ^ before).is_empty():
             break
     else:
         pytest.fail(f"no {layer} shape changes the layer when moved")

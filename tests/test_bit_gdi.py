@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from ovoid_seed.leaves import LEAVES, bit_gdi
-from ovoid_seed.leaves.symmetry import mirror_differences
+from ovoid_seed.leaves.symmetry import layer_region, mirror_differences
 from ovoid_seed.pdk.devices import DeviceError
 from ovoid_seed.pdk.draw import component
 from ovoid_seed.pdk.rules import GDI_SIZES, MIN_WIDTH, NFET, PFET, rule
@@ -42,11 +42,7 @@ def schematic_devices():
 def drawn_gates(rects):
     """(model, w, l) of every gate of the rectangles, the pfets found by their nwell."""
     def region(layer):
-        merged = kdb.Region()
-        for rect in rects:
-            if rect.layer == layer:
-                merged.insert(kdb.DBox(rect.x0, rect.y0, rect.x1, rect.y1).to_itype(0.001))
-        return merged.merged()
+        return layer_region(rects, layer)
 
     diffusion, nwell = region("DIFF"), region("NWELL")
     gates = []

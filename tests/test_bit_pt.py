@@ -4,25 +4,16 @@
 import re
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from ovoid_seed.leaves import bit_pt
+from ovoid_seed.leaves.symmetry import layer_region
 from ovoid_seed.pdk import rules
 from ovoid_seed.pdk.rules import MIN_WIDTH, NFET, PFET, PT_SIZES
 
 SCHEMATIC = Path(__file__).parents[1] / "cells" / "ovoid_bit_pt.spice"
 GROUPS = {"PA": "inverter", "NA": "inverter", "PB": "inverter", "NB": "inverter", "TA": "pass", "TB": "pass",
           "EN": "equaliser", "RQE": "read", "RQD": "read", "RBE": "read", "RBD": "read"}
-
-
-def merged(rects, layer):
-    region = kdb.Region()
-    for rect in rects:
-        if rect.layer == layer:
-            region.insert(kdb.Box(round(rect.x0 * 1000), round(rect.y0 * 1000), round(rect.x1 * 1000),
-                                  round(rect.y1 * 1000)))
-    return region.merged()
 
 
 @pytest.fixture
@@ -59,7 +50,7 @@ def test_every_size_is_legal_and_reasoned():
                                                    ((0.63, 0.50, 0.30, ""), (0.70, None, 0.15, ""))])
 def test_columns_of_mixed_widths_keep_one_contact_set(sizes, inverter, pass_device):
     sizes(inverter=inverter, **{"pass": pass_device})
-    licons = merged(list(bit_pt.shapes()["symmetric"]), "LICON")
+    licons = layer_region(list(bit_pt.shapes()["symmetric"]), "LICON")
     assert all(polygon.bbox().width() == polygon.bbox().height() == 170 for polygon in licons.each())
     assert licons.space_check(170).is_empty(), "licons closer than licon.2"
 

@@ -22,7 +22,8 @@ class SymmetryInputError(RuntimeError):
     """The GDS or its cell cannot be read."""
 
 
-def _region(rects: list[Rect], layer: str, dbu: float) -> kdb.Region:
+def layer_region(rects: list[Rect], layer: str, dbu: float = 0.001) -> kdb.Region:
+    """The merged region of the rectangles on one layer, in database units of dbu um."""
     region = kdb.Region()
     for rect in rects:
         if rect.layer == layer:
@@ -54,7 +55,7 @@ def mirror_differences(gds: Path, cell: str, axis_x: float, exempt: list[Rect] =
         if shapes.is_empty():
             continue
         name = names.get((info.layer, info.datatype))
-        spared = _region(list(exempt), name, dbu) if name else kdb.Region()
+        spared = layer_region(list(exempt), name, dbu) if name else kdb.Region()
         spared = (spared + spared.transformed(mirror)).merged()
         kept = shapes - spared
         odd = kept ^ kept.transformed(mirror)
