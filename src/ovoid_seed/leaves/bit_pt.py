@@ -24,14 +24,14 @@ from __future__ import annotations
 
 from functools import cache
 
-from ovoid_seed.leaves.bit_frame import (AXIS, BIT_LINE_WIDTH, HEIGHT, LINE, TAP_X, WIDTH, Y_BL, Y_EQ,
+# the frame's names, ports among them, are read from this module by the registry and the tests
+from ovoid_seed.leaves.bit_frame import (AXIS, BIT_LINE_WIDTH, HEIGHT, LINE, PORTS, TAP_X, WIDTH, Y_BL, Y_EQ,
                                          Y_RAIL_CONTACT, Y_RWL, bit_line, ports, rails_and_lines, taps)
 from ovoid_seed.pdk.devices import CONTACT_SD, END_SD, mcon, mos_strip, poly_contact, via1
 from ovoid_seed.pdk.geometry import Rect
 from ovoid_seed.pdk.rules import NFET, PFET, PT_SIZES, rule
 
 NAME = "ovoid_bit_pt"
-PORTS = ("EQ", "EQB", "RWL", "BL", "BLB", "VPWR", "VGND")
 
 # ------------------------------------------------------------------ left column
 COLUMN_EDGE = 1.77    # inner diffusion edge of the nfet column (1.56 centre at the least width)

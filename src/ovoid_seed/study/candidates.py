@@ -23,9 +23,9 @@ from pathlib import Path
 
 from ovoid_seed.leaves import LEAVES
 from ovoid_seed.pdk.rules import BIT_CELL
+from ovoid_seed.study.evaluation import BIAS_LIMIT
 
 # ------------------------------------------------------------------ rule
-BIAS_LIMIT = 0.1       # layout offset over the mismatch sigma, at every corner of the evaluation study
 TIE        = 0.0005    # flip fractions closer than this (0.05 % of the bits) are a tie
 CORNERS    = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60")
 
