@@ -360,6 +360,13 @@ def mismatch_session(where: Corner, netlist: str, first: int, count: int, out: P
     return [sample_offset(text, f"offset_{k}") for k in range(first, first + count)]
 
 
+def corner_result(where: Corner, nominal: tuple[float, float, float, float],
+                  found: list[float | None]) -> CornerResult:
+    """A corner's result from its nominal session and its samples' offsets, None where unbracketed."""
+    offsets = [value for value in found if value is not None]
+    return CornerResult(where, *nominal, offsets, len(found) - len(offsets))
+
+
 def submit_corners(pool: Executor, corners: list[Corner], netlist: str, samples: int,
                    out: Path, cell: str = "ovoid_bit_tg") -> dict[str, Callable[[], CornerResult]]:
     """Puts every session of the study into pool; each corner's result is read by calling its entry."""
@@ -370,19 +377,15 @@ def submit_corners(pool: Executor, corners: list[Corner], netlist: str, samples:
         spreads = [pool.submit(mismatch_session, where, netlist, first, count, out, cell) for first, count in chunks]
 
         def gather(where=where, nominal=nominal, spreads=spreads) -> CornerResult:
-            found = [value for future in spreads for value in future.result()]
-            offsets = [value for value in found if value is not None]
-            return CornerResult(where, *nominal.result(), offsets, len(found) - len(offsets))
+            return corner_result(where, nominal.result(), [value for future in spreads for value in future.result()])
         pending[where.name] = gather
     return pending
 
 
 def run_corner(where: Corner, netlist: str, samples: int, out: Path) -> CornerResult:
     """One corner's sessions, one after another."""
-    flip, tau, t0, power = nominal_session(where, netlist, out)
-    found = mismatch_session(where, netlist, FIRST_SEED, samples, out) if samples else []
-    offsets = [value for value in found if value is not None]
-    return CornerResult(where, flip, tau, t0, power, offsets, len(found) - len(offsets))
+    nominal = nominal_session(where, netlist, out)
+    return corner_result(where, nominal, mismatch_session(where, netlist, FIRST_SEED, samples, out) if samples else [])
 
 
 # ==============================================================================
