@@ -6,7 +6,8 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV          := .venv
 PYTHON        := $(VENV)/bin/python
 CONFIGS       := signoff/ovoid_cells.toml
-LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack
+KIT_REGISTER  := sky130_fd_sc_hd__dfxtp_1
+LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack ovoid_stack_single ovoid_stack_pair
 
 # stage timer: prints the wall time of one recipe line
 define timed
@@ -37,7 +38,7 @@ views: build/views.stamp
 
 build/views.stamp: $(VENV)/installed $(SOURCES)
 	$(PYTHON) -m ovoid_seed.cli build --out build $(LEAVES)
-	signoff extract signoff/ovoid_cells.toml $(LEAVES)
+	signoff extract signoff/ovoid_cells.toml $(LEAVES) $(KIT_REGISTER)
 	$(PYTHON) -m ovoid_seed.characterise
 	touch $@
 
@@ -50,7 +51,6 @@ commit-views: views
 
 # the registers beside sky130_fd_sc_hd__dfxtp_1, rewritten into doc/register_vs_kit.md
 compare: views
-	signoff extract signoff/ovoid_cells.toml sky130_fd_sc_hd__dfxtp_1
 	$(PYTHON) -m ovoid_seed.characterise.compare
 
 # ------------------------------------------------------------------ tests
@@ -82,13 +82,17 @@ test: views
 # studies every candidate and writes the selection report.
 STUDY_CI   := --samples 64 --reference-samples 256 --noise-repeats 4,6
 STUDY_FULL := --samples 1024 --reference-samples 1024 --noise-repeats 8,24
+STANDBY_CI   := 64
+STANDBY_FULL := 1024
 CANDIDATES := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi
 FULL_RUN   := make study (1,024 samples over the grid and at tt_025C_1v80, noise repeats 8 and 24)
 
 study-ci: views
 	mkdir -p build/study
 	$(PYTHON) -m ovoid_seed.study.monte_carlo $(STUDY_CI) > build/study/monte_carlo.txt; \
-	    status=$$?; cat build/study/monte_carlo.txt; exit $$status
+	    status=$$?; cat build/study/monte_carlo.txt; \
+	$(PYTHON) -m ovoid_seed.study.standby --samples $(STANDBY_CI) > build/study/standby.txt || status=1; \
+	cat build/study/standby.txt; exit $$status
 
 study: views
 	mkdir -p doc/reports build/study/full
@@ -104,6 +108,8 @@ study: views
 	done; \
 	$(PYTHON) -m ovoid_seed.study.candidates $(foreach cell,$(CANDIDATES),build/study/full/$(cell)/figures.json) \
 	    --run "$(FULL_RUN)" --report doc/reports/candidates.txt || status=1; \
+	$(PYTHON) -m ovoid_seed.study.standby --samples $(STANDBY_FULL) --out build/study/full/standby \
+	    --report doc/reports/standby.txt || status=1; \
 	exit $$status
 
 clean:

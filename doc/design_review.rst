@@ -62,13 +62,13 @@ The findings below come from the design review of the architecture. The fixes ar
      - Leakage figures read ngspice's default gmin instead of the devices.
      - medium
      - gmin of 1e-15 in the [spice] options of ovoid_cells, in the equaliser and evaluation studies and in every characterisation run. The characteriser measures each of the eight leakage states of both registers again at a tenfold lower gmin and marks a state floor-limited in the Liberty where it moves by 5 % or more; none was marked in the run of python -m ovoid_seed.characterise at the three corners. Leakage states are held for 20 ms, so that nodes between stacked footers settle.
-     - arcs check of signoff ovoid_cells, which compares three leakage states of each register at every corner with its own ngspice runs: met. The stack bench at two gmin values and the hand calculation of X belong to the standby study (work order step 4).
-     - open
+     - arcs check of signoff ovoid_cells, which compares three leakage states of each register at every corner with its own ngspice runs: met. Stack bench (benches/stack.sp on the extracted cells ovoid_stack_single and ovoid_stack_pair): X at gmin 1e-15, 1e-18 and 1e-19, with the row stack_gmin (a tenfold lower gmin moves X by less than 5 %) met at tt_025C_1v80 and ss_100C_1v60. In the standby study of the CI run (python -m ovoid_seed.study.standby, 64 samples) X is 35.9 at gmin 1e-15 and 59.1 at 1e-18 at tt_025C_1v80, so 1e-15 still reads the floor for the pair's 3 fA; at ss_n40C_1v60 the single footer leaks 42 aA and X is reported as floor-limited. tests/test_standby.py compares X of the channel currents (71.1 at tt_025C_1v80) with the hand calculation from the subthreshold slope, DIBL and body coefficients of the devices' own runs (75.5), within a factor of 1.5. The leakage sweep of the study runs at gmin 1e-16 with its check at 1e-17, and the leakage bench of signoff at 1e-15 with its check at 1e-16 (row leakage_gmin, met at every corner).
+     - closed
    * - R8
      - The standby budget of half cannot be met at ff_n40C_1v95, where GIDL carries almost all of the register's leakage.
      - medium
      - The half bound binds at tt_025C_1v80 and ss_100C_1v60; every corner states its channel, junction and GIDL parts.
-     - standby study per corner with the three parts, and the wells-on-VL variant. Part: standby study.
+     - Standby study (python -m ovoid_seed.study.standby, report in CI's output and doc/reports/standby.txt from make study): every state of both registers and dfxtp_1 split into channel, junction and GIDL parts at every corner and at ff_n40C_1v95, from the devices' own currents and checked against the supplies' power in the same run, at VL from VPWR down to 0.5 V with the wells on VPWR and on VL. With an ideal VL source at the planned level (VPWR - 0.5 V) the stacked register leaks 0.032 of the plain one at tt_025C_1v80 (met) and 0.53 at ss_100C_1v60 (missed, pending row study:standby:register_standby:ss_100C_1v60:64), where junctions to the VPWR-tied wells carry 19 of its 24 pW; with the wells on VL the ratio there is 0.37. At ff_n40C_1v95 GIDL carries 43.8 of 43.8 pW and stacking removes 0.05 pW. The figure with the drawn SAL block belongs to its part.
      - open
    * - R9
      - A 2x pull-down moves the offset by about 0.9 sigma, and a 30-sample uniformity row misses it about half the time.

@@ -9,7 +9,7 @@ from collections.abc import Callable
 from dataclasses import dataclass
 from types import ModuleType
 
-from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg
+from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg, stack
 from ovoid_seed.pdk.geometry import Rect
 
 
@@ -35,10 +35,18 @@ def _register(stacked: bool) -> Leaf:
                 {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT"})
 
 
+def _stack(stacked: bool) -> Leaf:
+    return Leaf(stack.NAMES[stacked], stack.WIDTH, lambda: stack.HEIGHT,
+                lambda: list(stack.build(stacked)[0]), lambda: list(stack.build(stacked)[1]),
+                {"D": "INOUT", "G": "INPUT"})
+
+
 LEAVES = {leaf.name: leaf for leaf in (
     _bit(bit_tg),
     _bit(bit_pt),
     _bit(bit_gdi),
     _register(False),
     _register(True),
+    _stack(False),
+    _stack(True),
 )}

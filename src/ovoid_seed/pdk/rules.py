@@ -200,3 +200,12 @@ BIT_CELL = Choice("ovoid", "ovoid_bit_gdi",
                   "doc/reports/candidates.txt from make study) chose it: the lowest worst-condition flip "
                   "rate with noise for one evaluation among the cells that meet uniformity, uniqueness and "
                   "the bias bound")
+
+# ------------------------------------------------------------------ standby
+SAL_DROP = Rule("ovoid", 0.50,
+                "planned drop of the SAL block's chain in standby, VL = VPWR - 0.5 V, which the SAL block "
+                "must set with its own chain. At 1.60 V it leaves 1.10 V, 0.23 V over the worst retention "
+                "voltage of 64 samples of ovoid_dff_tg_stack (0.869 V at ss_n40C_1v60, standby study in CI), "
+                "and with an ideal source there the stacked register leaks 0.03 of the plain one at "
+                "tt_025C_1v80. A larger drop gains little at ss_100C_1v60, where the junctions to the "
+                "VPWR-tied wells carry the leakage, and eats into that margin")

@@ -26,6 +26,8 @@ The table below lists the cells drawn so far. Each has a hand-written schematic 
 | ovoid_bit_gdi | gate-diffusion-input bit cell, the macro's (section 3.3), same ports, frame and taps as ovoid_bit_tg | 5.52 x 5.10 | 9 |
 | ovoid_dff_tg | read register: transmission-gate master-slave D flip-flop, rising edge, ports CLK D Q VPWR VGND VPB | 5.52 x 10.24 | 20 |
 | ovoid_dff_tg_stack | the same register with forced stacking: each footer as two nfets of half width in series | 5.52 x 10.92 | 26 |
+| ovoid_stack_single | one footer nfet of ovoid_dff_tg (0.84 um) alone, for the stack bench, ports D G VGND | 2.76 x 1.70 | 1 |
+| ovoid_stack_pair | one stacked footer of ovoid_dff_tg_stack (two 0.42 um nfets in series), same ports | 2.76 x 1.70 | 2 |
 
 Three bit cells were drawn at equal area in the three styles of the reference paper (Leakage Power Reduction and Analysis of CMOS Sequential Circuits, section 3), and the candidate selection chose ovoid_bit_gdi for the macro. The rule table names it (`BIT_CELL`). The transmission-gate cell holds two inverters, each driving its node through a transmission gate whose gates are tied on, an equaliser between Q and QB, and one read stack per node (Q drives BLB, QB drives BL). Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8, each at least 0.42 um wide. The inverters are drawn at twice the least length, and the equaliser nfet at 0.80 um. Device sizes, the EVAL width and their reasons are in the rule table, `src/ovoid_seed/pdk/rules.py`.
 
@@ -157,7 +159,39 @@ The register leaves get Liberty from the project's own ngspice runs, by `python 
 
 A leakage state is marked floor-limited in the library where a tenfold lower gmin moves it by 5 % or more. `make compare` characterises both leaves and sky130_fd_sc_hd__dfxtp_1 with the same benches and rewrites `doc/register_vs_kit.md`, beside dfxtp_1's values in the kit's own Liberty. CI does not run it, because it is a report rather than a check and takes about ten CPU minutes.
 
-## 5. Repository
+## 5. Standby
+
+In standby the column register keeps its word from a reduced supply VL, with CLK and D at VGND and its pfet wells (VPB) on VPWR. The benches below measure what that costs and how low VL may go, on the netlists that `signoff extract` writes.
+
+| bench | cells | figures |
+|---|---|---|
+| benches/stack.sp | ovoid_stack_single, ovoid_stack_pair | off-current at Vds = VPWR of one footer nfet and of the stacked pair, and their ratio X, at gmin 1e-15, 1e-18 and 1e-19 |
+| benches/leakage.sp | ovoid_dff_tg, ovoid_dff_tg_stack, sky130_fd_sc_hd__dfxtp_1 | leakage power of each register storing 0 and 1, at gmin 1e-15 and again at 1e-16 |
+| benches/drv.sp | ovoid_dff_tg_stack | drv_v, the lowest VL that keeps both stored values through 1 ms of standby and a 10 ns wake |
+
+The DRV search steps VL down from VPWR by VPWR / 16 to the first level that loses a value and bisects that step four times, to VPWR / 256. Just above the level at which the slave latch stops holding, the word is lost or kept by the race of the wake, so a bisection over the whole range can settle below a failing level. The signoff rows hold X and every leakage to the tenfold gmin check, every register to its stored value, and every one of 16 samples to a DRV of at most 1.0 V, the planned VL at 1.60 V less the margin of 0.1 V.
+
+The standby study (`python -m ovoid_seed.study.standby`) runs the same benches at the three corners of `signoff/ovoid_cells.toml` and at ff_n40C_1v95, with 64 DRV samples a corner in CI and 1,024 in `make study`. It splits each leakage into channel, junction and GIDL parts from the devices' own currents. With every input at VGND the supplies deliver exactly the power that the devices take, so the parts are the sums of each device's |Vds Id|, junction and GIDL terms, and a point whose parts do not add up to the supplies' figure is reported as garbled. The leakage is swept from VPWR down to 0.5 V with the wells on VPWR and on VL, at gmin 1e-16, and a figure that moves by 5 % or more at 1e-17 is reported as floor-limited. The standby budget is judged with an ideal VL source at the SAL block's planned level, VPWR - 0.5 V (`SAL_DROP` in the rule table). The study also calculates X by hand at tt_025C_1v80, from the subthreshold slope, DIBL and body coefficients of runs of the footer devices.
+
+The table below gives the figures of the standby study in the CI run of this checkout (64 samples a corner). Leakage is in pW, for Q = 0 / Q = 1 at VPWR, with dfxtp_1's value from the kit's Liberty beside its own.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| X (supply currents, gmin 1e-18) | 59.1 | 3.8 | floor-limited | 193 |
+| X of the channel currents | 71.1 (75.5 by hand) | 32.8 | floor-limited | 197 |
+| ovoid_dff_tg | 14.2 / 16.9 | 39.0 / 37.2 | 2.34 / 2.80 | 43.8 / 52.6 |
+| ovoid_dff_tg_stack | 13.3 / 16.0 | 24.1 / 22.3 | 2.34 / 2.80 | 43.8 / 52.5 |
+| dfxtp_1 simulated | 16.5 / 12.4 | 26.3 / 26.6 | 3.35 / 2.39 | 43.8 / 34.3 |
+| dfxtp_1 kit Liberty | 8.05 / 8.40 | 14,100 / 14,590 | 1.29 / 1.41 | 14.4 / 14.6 |
+| largest part of ovoid_dff_tg_stack | GIDL, 99 % | junction, 80 % | GIDL, 99.8 % | GIDL, 100 % |
+| DRV, nominal / worst of 64 (V) | 0.548 / 0.696 | 0.488 / 0.613 | 0.825 / 0.869 | 0.648 / 0.747 |
+| planned VL (V) | 1.3 | 1.1 | 1.1 | 1.45 |
+| stacked at the planned VL over plain at VPWR, wells on VPWR | 0.032 | 0.53 | floor-limited | 0.058 |
+| the same with the wells on VL | 0.012 | 0.37 | floor-limited | 0.018 |
+
+Stacking gains little in the register at tt_025C_1v80 because the footers carry little of its leakage. GIDL of the off pfet_01v8_hvt devices whose drain is at VGND and whose gate is at VPWR takes 13.2 of the 14.2 pW with Q = 0 (2.6 pW in each such pfet, twice that in the master's feedback pfet, whose drain and source are both low). Stacking cuts the channel part from 0.95 to 0.04 pW, so no footer placement or width within the register's frame can remove more than that 0.04 pW (0.3 %). At ss_100C_1v60 stacking removes 15 pW, 12 of them channel leakage (39 to 24 pW with Q = 0), and the junctions to the VPWR-tied wells then carry the rest. Those junctions see VPWR whatever VL is, so with the wells on VPWR the stacked register stays above half of the plain one at every VL (0.53 at 1.1 V, a miss with its key in `signoff/pending`), while with the wells on VL it reaches 0.37. Lowering VL removes GIDL quickly, because GIDL follows the drain-to-gate voltage: at tt_025C_1v80 the stacked register leaks 0.44 pW at 1.3 V. The stack pair's X is 59 at tt_025C_1v80, although the DIBL and body effect alone give about 13 against one 0.42 um device. The 0.84 um device leaks 5.6 times as much as the 0.42 um one at the same bias, not 2 times, because the kit's models bin the two widths apart, and the hand calculation takes both currents from the devices' own runs. At ss_100C_1v60 the junction of the pair's middle diffusion holds that node at 6 mV and the drain junction carries most of the supply current, so X falls to 3.8.
+
+## 6. Repository
 
 The repository is laid out as follows.
 
@@ -167,7 +201,7 @@ The repository is laid out as follows.
 | src/ovoid_seed/leaves/ | leaf generators and the mirror check |
 | src/ovoid_seed/views/ | LEF, Liberty and Verilog writers |
 | src/ovoid_seed/characterise/ | benches and measurements of clocked cells, the kit Liberty reader and the comparison with dfxtp_1 |
-| src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study, the Monte Carlo study with its figures and keyed misses, the candidate selection, and the puf_offset bench command |
+| src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study, the Monte Carlo study with its figures and keyed misses, the candidate selection, the standby study and the puf_offset bench command |
 | cells/ | hand-written leaf schematics and leaf Verilog models |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
@@ -177,6 +211,6 @@ The repository is laid out as follows.
 
 `make commit-views` copies freshly built views over the committed ones.
 
-## 6. What CI runs
+## 7. What CI runs
 
-CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, and the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples. The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
+CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples, and the standby study with 64 DRV samples a corner (section 5). The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
