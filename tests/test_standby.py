@@ -143,6 +143,8 @@ def test_subthreshold_refuses_a_missing_or_negative_current():
         subthreshold({**currents, "drain": -1e-15}, 1.8, 25)
     with pytest.raises(StandbyError, match="not a positive current"):
         subthreshold({key: v for key, v in currents.items() if key != "gate"}, 1.8, 25)
+    with pytest.raises(StandbyError, match="does not rise"):
+        subthreshold({**currents, "gate": currents["off"]}, 1.8, 25)
 
 
 def test_stack_factor_against_the_hand_calculation_at_tt(tmp_path):

@@ -11,8 +11,9 @@ each corner of the configuration and at ff_n40C_1v95, one thread a run:
   channel current, and runs of the kit's nfet_01v8 at the footer's width
   and half of it, whose subthreshold slope, DIBL and body coefficients
   give a hand calculation of the stack factor X;
-- the leakage bench (benches/leakage.sp) at a range of register supplies
-  VL, with the pfet wells on VPWR and on VL, at gmin 1e-15 and 1e-16. Each
+- the states of the leakage bench (benches/leakage.sp), each register
+  storing 0 and 1 with CLK and D at VGND, at a range of register supplies
+  VL, with the pfet wells on VPWR and on VL, at gmin 1e-16 and 1e-17. Each
   state's supply power is split into channel, junction and GIDL parts from
   the devices' own currents: with every input at VGND the supplies deliver
   exactly the power that the devices take, so the parts are the sums of
@@ -51,7 +52,7 @@ GMIN_LEAK    = 1e-16            # the leakage sweep, whose stacked register leak
 GMIN_DEEP    = 1e-18            # the stack factor, whose pair leaks a few fA
 FLOOR_SHARE  = 0.05             # a tenfold lower gmin moving a figure this much marks it floor-limited
 PARTS_SHARE  = 0.01             # the parts must add up to the supplies' figure within this share
-PARTS_FLOOR  = 2e-15            # W, and this much, the size of what the op's settling leaves at 0.1 pW
+PARTS_FLOOR  = 2e-15            # W, and this much: the operating point leaves about 1 fW unsettled
 HELD         = 0.9              # a stored 1 is held above HELD x VL, a 0 below (1 - HELD) x VL
 VL_STEP      = 0.1              # V, the leakage sweep from VPWR down
 VL_FLOOR     = 0.5              # V, its lowest level, under the nominal DRV at every corner
@@ -64,14 +65,16 @@ BUDGET_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 MARGIN       = 0.1              # V, the planned VL over the worst DRV
 STUDY        = "standby"
 TOP_DEVICES  = 4                # devices a register and state in the report
+
 # ngspice keeps a device's currents from the last Newton iteration of an operating point, so a
 # device that is on, with a few uV across it, can show nA that its node does not carry (10 nA at
 # 53 uV, 0.5 pW, in ovoid_dff_tg at tt_025C_1v80 and VL 1.6 V). Such a device takes its few uV
 # times the pA of its node, so the channel term of a device whose gate drive exceeds ON_DRIVE of
-# VL and whose Vds is under ON_VDS is left out. A short transient from the point settles the devices but not the stacked nodes,
-# whose capacitive currents then reach pA, and tighter tolerances made the point diverge.
+# VL and whose Vds is under ON_VDS is left out. A short transient from the point settles the
+# devices but not the stacked nodes, whose capacitive currents then reach pA, and tighter
+# tolerances made the point diverge.
 ON_DRIVE     = 0.5
-ON_VDS       = 1e-3           # V
+ON_VDS       = 1e-3             # V
 
 STACKED, PLAIN, KIT = "ovoid_dff_tg_stack", "ovoid_dff_tg", "sky130_fd_sc_hd__dfxtp_1"
 # nodesets of each state: "q" at the stored value, "qb" at its inverse, 0 and 1 at VGND and VPWR
@@ -98,7 +101,6 @@ class Device:
     name:  str       # instance in the cell, such as x3
     model: str       # sky130_fd_pr__nfet_01v8
     nodes: tuple[str, str, str, str]
-    width: float
     line:  str
 
 
@@ -122,11 +124,7 @@ def devices(text: str) -> list[Device]:
     for line in text.splitlines():
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "xX" and re.match(r"sky130_fd_pr__\w*fet\w*$", fields[5]):
-            width = re.search(r"\bw=([0-9.eE+-]+)", line)
-            if not width:
-                raise StandbyError(f"device {fields[0]} has no width: {line}")
-            found.append(Device(fields[0].lower(), fields[5], tuple(f.lower() for f in fields[1:5]),
-                                float(width.group(1)), line))
+            found.append(Device(fields[0].lower(), fields[5], tuple(f.lower() for f in fields[1:5]), line))
     if not found:
         raise StandbyError("the netlist holds no kit FET")
     return found
@@ -212,8 +210,9 @@ def device_power(values: dict[str, float], supply: float) -> Parts:
     channel current in the direction of the drain-source voltage that the
     device sees (source and drain swap when vds is negative), so the channel
     term is |vds id|, left out for a device that is on (gate drive over
-    ON_DRIVE of the register's supply). Junction and GIDL terms keep the physical drain and
-    source, and impact ionisation flows from whichever is the drain.
+    ON_DRIVE of the register's supply, Vds under ON_VDS). Junction and GIDL
+    terms keep the physical drain and source, and impact ionisation flows
+    from whichever is the drain.
     """
     vds, vgs, vbs = values["vds"], values["vgs"], values["vbs"]
     vbd, vgd, vgb = vbs - vds, vgs - vds, vgs - vbs
@@ -343,10 +342,10 @@ def subthreshold(currents: dict[str, float], vdd: float, temp: float) -> Subthre
     for name in ("off", "gate", "drain", "source"):
         if currents.get(name, 0.0) <= 0:
             raise StandbyError(f"the {name} current of the device run is {currents.get(name)!r}, not a positive current")
+    if currents["gate"] <= currents["off"]:
+        raise StandbyError("the device's current does not rise with its gate voltage")
     thermal = 8.617333e-5 * (temp + 273.15)
     slope = STEP_GATE / math.log10(currents["gate"] / currents["off"])
-    if slope <= 0:
-        raise StandbyError("the device's current does not rise with its gate voltage")
     drain = currents["drain"] / (1 - math.exp(-LOW_DRAIN / thermal))
     dibl = slope * math.log10(currents["off"] / drain) / (vdd - LOW_DRAIN)
     body = slope * math.log10(currents["off"] / currents["source"]) / STEP_SOURCE
@@ -380,7 +379,7 @@ def hand_stack_factor(single: Subthreshold, half: Subthreshold, vdd: float, temp
 
 def device_deck(where: Corner, device: Device) -> str:
     """Four operating points of one kit nfet of the cell's geometry, at GMIN_DEEP."""
-    geometry = " ".join(f for f in device.line.split()[6:])
+    geometry = " ".join(device.line.split()[6:])
     vdd = where.vdd
     points = [("off", 0, vdd, 0), ("gate", STEP_GATE, vdd, 0), ("drain", 0, LOW_DRAIN, 0),
               ("source", STEP_SOURCE, vdd + STEP_SOURCE, STEP_SOURCE)]
@@ -394,7 +393,7 @@ def device_deck(where: Corner, device: Device) -> str:
 
 
 def hand_calculation(where: Corner, folder: Path) -> tuple[float, float, Subthreshold, Subthreshold]:
-    """X by hand at one corner, from runs of the stack cells' own devices."""
+    """X from the subthreshold formula at one corner, with the coefficients of the stack cells' own devices."""
     single = devices(netlist_text("ovoid_stack_single"))[0]
     half = next(d for d in devices(netlist_text("ovoid_stack_pair")) if d.nodes[0] == "d")
     figures = []
@@ -737,7 +736,7 @@ def report(results: list[CornerResult], count: int, judged_items: list[Judged]) 
              f"seeds {FIRST_SEED} to {FIRST_SEED + count - 1}. Leakage powers in pW at gmin {GMIN_LEAK:g}, "
              f"each checked at {GMIN_LEAK / 10:g}; X at gmin {GMIN_DEEP:g}, checked at {GMIN_DEEP / 10:g}.", ""]
     lines += ["## Stack factor", "",
-              "| corner | single (A) | pair (A) | X at 1e-15 | X | X of the channel currents | X by hand | middle node (mV) |",
+              "| corner | single (A) | pair (A) | X at 1e-15 | X | X of the channel currents | X from the subthreshold formula | middle node (mV) |",
               "|---|---|---|---|---|---|---|---|"]
     for result in results:
         stack = result.stack

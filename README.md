@@ -171,14 +171,14 @@ In standby the column register keeps its word from a reduced supply VL, with CLK
 
 The DRV search steps VL down from VPWR by VPWR / 16 to the first level that loses a value and bisects that step four times, to VPWR / 256. Just above the level at which the slave latch stops holding, the word is lost or kept by the race of the wake, so a bisection over the whole range can settle below a failing level. The signoff rows hold X and every leakage to the tenfold gmin check, every register to its stored value, and every one of 16 samples to a DRV of at most 1.0 V, the planned VL at 1.60 V less the margin of 0.1 V.
 
-The standby study (`python -m ovoid_seed.study.standby`) runs the same benches at the three corners of `signoff/ovoid_cells.toml` and at ff_n40C_1v95, with 64 DRV samples a corner in CI and 1,024 in `make study`. It splits each leakage into channel, junction and GIDL parts from the devices' own currents. With every input at VGND the supplies deliver exactly the power that the devices take, so the parts are the sums of each device's |Vds Id|, junction and GIDL terms, and a point whose parts do not add up to the supplies' figure is reported as garbled. The leakage is swept from VPWR down to 0.5 V with the wells on VPWR and on VL, at gmin 1e-16, and a figure that moves by 5 % or more at 1e-17 is reported as floor-limited. The standby budget is judged with an ideal VL source at the SAL block's planned level, VPWR - 0.5 V (`SAL_DROP` in the rule table). The study also calculates X by hand at tt_025C_1v80, from the subthreshold slope, DIBL and body coefficients of runs of the footer devices.
+The standby study (`python -m ovoid_seed.study.standby`) runs the same benches at the three corners of `signoff/ovoid_cells.toml` and at ff_n40C_1v95, with 64 DRV samples a corner in CI and 1,024 in `make study`. It splits each leakage into channel, junction and GIDL parts from the devices' own currents. With every input at VGND the supplies deliver exactly the power that the devices take, so the parts are the sums of each device's |Vds Id|, junction and GIDL terms, and a point whose parts do not add up to the supplies' figure is reported as garbled. The leakage is swept from VPWR down to 0.5 V with the wells on VPWR and on VL, at gmin 1e-16, and a figure that moves by 5 % or more at 1e-17 is reported as floor-limited. The standby budget is judged with an ideal VL source at the SAL block's planned level, VPWR - 0.5 V (`SAL_DROP` in the rule table). At tt_025C_1v80 the study also calculates X from a subthreshold formula, with the subthreshold slope, DIBL and body coefficients taken from runs of the footer devices.
 
 The table below gives the figures of the standby study in the CI run of this checkout (64 samples a corner). Leakage is in pW, for Q = 0 / Q = 1 at VPWR, with dfxtp_1's value from the kit's Liberty beside its own.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
 | X (supply currents, gmin 1e-18) | 59.1 | 3.8 | floor-limited | 193 |
-| X of the channel currents | 71.1 (75.5 by hand) | 32.8 | floor-limited | 197 |
+| X of the channel currents | 71.1 (75.5 from the subthreshold formula) | 32.8 | floor-limited | 197 |
 | ovoid_dff_tg | 14.2 / 16.9 | 39.0 / 37.2 | 2.34 / 2.80 | 43.8 / 52.6 |
 | ovoid_dff_tg_stack | 13.3 / 16.0 | 24.1 / 22.3 | 2.34 / 2.80 | 43.8 / 52.5 |
 | dfxtp_1 simulated | 16.5 / 12.4 | 26.3 / 26.6 | 3.35 / 2.39 | 43.8 / 34.3 |
