@@ -173,7 +173,7 @@ The DRV search steps VL down from VPWR by VPWR / 16 to the first level that lose
 
 The standby study (`python -m ovoid_seed.study.standby`) runs the same benches at the three corners of `signoff/ovoid_cells.toml` and at ff_n40C_1v95, with 64 DRV samples a corner in CI and 1,024 in `make study`. It splits each leakage into channel, junction and GIDL parts from the devices' own currents. With every input at VGND the supplies deliver exactly the power that the devices take, so the parts are the sums of each device's |Vds Id|, junction and GIDL terms, and a point whose parts do not add up to the supplies' figure is reported as garbled. The leakage is swept from VPWR down to 0.5 V with the wells on VPWR and on VL, at gmin 1e-16, and a figure that moves by 5 % or more at 1e-17 is reported as floor-limited. The standby budget is judged with an ideal VL source at the SAL block's planned level, VPWR - 0.5 V (`SAL_DROP` in the rule table). At tt_025C_1v80 the study also calculates X from a subthreshold formula, with the subthreshold slope, DIBL and body coefficients taken from runs of the footer devices.
 
-The table below gives the figures of the standby study in the CI run of this checkout (64 samples a corner). Leakage is in pW, for Q = 0 / Q = 1 at VPWR, with dfxtp_1's value from the kit's Liberty beside its own.
+The table below gives the figures of the standby study at its CI count (64 DRV samples a corner, `make study-ci`) and the worst DRV of `make study` (1,024 samples a corner, report `doc/reports/standby.txt`). The other figures take no samples and are the same in both runs. Leakage is in pW, for Q = 0 / Q = 1 at VPWR, with dfxtp_1's value from the kit's Liberty beside its own.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
@@ -185,6 +185,7 @@ The table below gives the figures of the standby study in the CI run of this che
 | dfxtp_1 kit Liberty | 8.05 / 8.40 | 14,100 / 14,590 | 1.29 / 1.41 | 14.4 / 14.6 |
 | largest part of ovoid_dff_tg_stack | GIDL, 99 % | junction, 80 % | GIDL, 99.8 % | GIDL, 100 % |
 | DRV, nominal / worst of 64 (V) | 0.548 / 0.696 | 0.488 / 0.613 | 0.825 / 0.869 | 0.648 / 0.747 |
+| DRV, worst of 1,024 in make study (V) | 0.745 | 0.638 | 0.869 | 0.800 |
 | planned VL (V) | 1.3 | 1.1 | 1.1 | 1.45 |
 | stacked at the planned VL over plain at VPWR, wells on VPWR | 0.032 | 0.53 | floor-limited | 0.058 |
 | the same with the wells on VL | 0.012 | 0.37 | floor-limited | 0.018 |
