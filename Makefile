@@ -7,7 +7,7 @@ VENV          := .venv
 PYTHON        := $(VENV)/bin/python
 CONFIGS       := signoff/ovoid_cells.toml
 KIT_REGISTER  := sky130_fd_sc_hd__dfxtp_1
-LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack ovoid_stack_single ovoid_stack_pair
+LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack ovoid_stack_single ovoid_stack_pair ovoid_sal
 
 # stage timer: prints the wall time of one recipe line
 define timed

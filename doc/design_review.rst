@@ -50,8 +50,8 @@ The findings below come from the design review of the architecture. The fixes ar
      - An open standby chain is not caught, because VL is set by a balance of leakages.
      - high
      - Every register input at VGND in standby; the chain carries the column's standby current; the retention bench loads VL with a stated current and holds it in a window.
-     - retention bench with its VL row at every corner, and the open standby chain fault. Part: SAL block (work order step 4).
-     - open
+     - Retention bench (benches/retention.sp, ovoid_dff_tg_stack on ovoid_sal, both extracted, VL loaded by 40 pA): rows retention (the word kept) and retention_vl (VL between 0.97 and 1.5 V) at every corner of signoff ovoid_cells, and the fault open_standby_chain (tests/faults/open_standby_chain.patch, the chain's only mcon to VL removed in layout and its source moved to a net of its own in the schematic, LVS-clean) pointed at retention_vl. The standby study states per corner that the chain carries the load (40 pA, VL 1.386, 1.270, 1.050 and 1.477 V at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95) while the STBY pfet's off-current is at most 0.012 of it (ss_100C_1v60), and checks VL against VPWR less the chain's drop at the load from its own I-V within 50 mV. With the chain open, schematic runs of the bench gave VL below 0 V at every corner, while the word was still kept at ss_n40C_1v60 and ff_n40C_1v95, so only the VL row sees the fault there.
+     - closed
    * - R6
      - An ADDR change just after the falling CLK edge meets a rising-edge setup check yet lets two rows discharge the bitlines.
      - medium

@@ -211,7 +211,7 @@ def result(where, ratio, worst):
 
 @pytest.mark.parametrize("ratio, missed", [(BUDGET * 0.99, False), (BUDGET * 1.01, True)])
 def test_budget_just_inside_and_just_past(ratio, missed):
-    items = [item for item in judgements([result(SS, ratio, 0.5)], 64) if item.figure == "register_standby"]
+    items = [item for item in judgements([result(SS, ratio, 0.5)], 64) if item.figure == "register_standby_ideal"]
     assert [item.missed for item in items] == [missed]
 
 
@@ -311,4 +311,84 @@ def test_report_names_every_corner_and_marks_what_is_not_a_number():
     text = standby.report([result], 2, items)
     assert "| tt_025C_1v80 | 2e-13 | 3e-15 | 40 | 66.67 |" in text
     assert "state not held" in text and "| x1 |" in text and "| 1.3 |" in text
-    assert "study:standby:register_standby:tt_025C_1v80:2: met" in text
+    assert "study:standby:register_standby_ideal:tt_025C_1v80:2: met" in text
+
+
+# ------------------------------------------------------------------ SAL block
+def test_source_at_interpolates_in_log_current():
+    rows = [(1.0, 1e-9), (1.1, 1e-11), (1.2, 1e-13)]
+    assert standby.source_at(rows, 1e-10) == pytest.approx(1.05)
+    assert standby.source_at(rows, 1e-12) == pytest.approx(1.15)
+    with pytest.raises(StandbyError, match="never carries"):
+        standby.source_at(rows, 1e-14)
+    with pytest.raises(StandbyError, match="not a current"):
+        standby.source_at(rows, 0.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("v-sweep i(vcopy)\n0 1e-3\n", "no sweep"),
+    ("v-sweep i(vcopy)\n0 1e-3\n0.1 x\n", "not two numbers"),
+])
+def test_garbled_chain_sweep_fails(tmp_path, text, message):
+    path = tmp_path / "chain_iv.txt"
+    path.write_text(text)
+    with pytest.raises(StandbyError, match=message):
+        standby.chain_curve(path)
+    with pytest.raises(StandbyError, match="wrote no"):
+        standby.chain_curve(tmp_path / "missing.txt")
+
+
+def sal_of(where, column_power, loaded_vl=1.2, pfet=1e-15, bench_vl=1.2, hand_vl=1.2):
+    columns = {standby.Column(key, stored, wells): standby.ColumnFigure(figure(column_power[stored]), 1.4)
+               for key in ("plain", "stack") for stored in (0, 1) for wells in ("vpwr", "vl")}
+    return standby.Sal(columns, loaded_vl, hand_vl, 40e-12, pfet, 1, bench_vl, 0.1)
+
+
+def sal_result(where, worst, **given):
+    states = states_for(where, (1e-12, 1e-12), (10e-12, 10e-12))
+    power = given.pop("power", (1e-12, 1e-12))
+    return standby.CornerResult(where, None, states, retention_of(where, worst), {0: 1.0, 1: 1.0}, None,
+                                sal_of(where, power, **given))
+
+
+def picked(items, name):
+    return [item.missed for item in items if item.figure == name]
+
+
+def test_sal_budget_picks_the_worse_state_in_both_orders():
+    first = judgements([sal_result(SS, 0.5, power=(6e-12, 4e-12))], 64)
+    second = judgements([sal_result(SS, 0.5, power=(4e-12, 6e-12))], 64)
+    texts = [next(item.text for item in items if item.figure == "register_standby") for items in (first, second)]
+    assert "Q = 0: 0.6" in texts[0] and "Q = 1: 0.6" in texts[1]
+
+
+@pytest.mark.parametrize("power, missed", [(BUDGET * 0.99 * 10e-12, False), (BUDGET * 1.01 * 10e-12, True)])
+def test_sal_budget_just_inside_and_just_past(power, missed):
+    assert picked(judgements([sal_result(TT, 0.5, power=(power, power))], 64), "register_standby") == [missed]
+
+
+@pytest.mark.parametrize("gap, missed", [(MARGIN * 1.01, False), (MARGIN * 0.99, True)])
+def test_sal_margin_just_inside_and_just_past(gap, missed):
+    items = judgements([sal_result(TT, 1.2 - gap, loaded_vl=1.2)], 64)
+    assert picked(items, "sal_margin") == [missed]
+
+
+@pytest.mark.parametrize("pfet, missed", [(0.099 * 40e-12, False), (0.101 * 40e-12, True)])
+def test_stby_pfet_off_current_just_inside_and_just_past(pfet, missed):
+    assert picked(judgements([sal_result(TT, 0.5, pfet=pfet)], 64), "stby_off") == [missed]
+
+
+@pytest.mark.parametrize("hand, missed", [(1.2 - 0.049, False), (1.2 + 0.051, True)])
+def test_vl_against_the_chain_drop_just_inside_and_just_past(hand, missed):
+    assert picked(judgements([sal_result(TT, 0.5, hand_vl=hand)], 64), "vl_hand") == [missed]
+
+
+def test_vl_of_the_retention_bench_against_the_chains_own_drop_at_tt(tmp_path):
+    """VL of the retention bench on the extracted cells against VPWR less the chain's drop at the
+    load, from the I-V of a copy of the chain's device in the same run, within 50 mV; and the
+    loaded column's VL of the operating point against both."""
+    sal = standby.sal_figures(TT, tmp_path)
+    assert sal.kept == 1
+    assert abs(sal.bench_vl - sal.hand_vl) < standby.VL_CHECK
+    assert sal.loaded_vl == pytest.approx(sal.bench_vl, abs=0.01)
+    assert sal.pfet_a < standby.STBY_SHARE * sal.chain_a

@@ -9,7 +9,7 @@ from collections.abc import Callable
 from dataclasses import dataclass
 from types import ModuleType
 
-from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg, stack
+from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg, sal, stack
 from ovoid_seed.pdk.geometry import Rect
 
 
@@ -41,6 +41,11 @@ def _stack(stacked: bool) -> Leaf:
                 {"D": "INOUT", "G": "INPUT"})
 
 
+def _sal() -> Leaf:
+    return Leaf(sal.NAME, sal.WIDTH, lambda: sal.HEIGHT, lambda: list(sal.build()[0]), lambda: list(sal.build()[1]),
+                {"STBY": "INPUT"})
+
+
 LEAVES = {leaf.name: leaf for leaf in (
     _bit(bit_tg),
     _bit(bit_pt),
@@ -49,4 +54,5 @@ LEAVES = {leaf.name: leaf for leaf in (
     _register(True),
     _stack(False),
     _stack(True),
+    _sal(),
 )}

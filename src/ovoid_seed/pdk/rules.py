@@ -201,6 +201,21 @@ BIT_CELL = Choice("ovoid", "ovoid_bit_gdi",
                   "rate with noise for one evaluation among the cells that meet uniformity, uniqueness and "
                   "the bias bound")
 
+# ------------------------------------------------------------------ SAL block sizes
+# (device group, nfet width, pfet width, length, reason). The switch pfet is drawn
+# as two fingers of half its width.
+SAL_SIZES = {
+    "chain":  (2.0, None, 0.15,
+               "one nfet_01v8 with gate and drain at VPWR; under a 40 pA load it holds VL at 1.386, 1.268, "
+               "1.051 and 1.477 V at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 (schematic "
+               "run), 0.18 V or more above the worst retention voltage of 1,024 samples of ovoid_dff_tg_stack "
+               "(0.869 V at ss_n40C_1v60, standby study), where 0.42 um gives 0.939 V at ss_n40C_1v60"),
+    "switch": (None, 4.0, 0.15,
+               "high threshold, so that its off-current in standby (40 fA at ss_100C_1v60 for 0.42 um, "
+               "schematic) stays far under a tenth of the chain's current, and wide, so that VL follows VPWR "
+               "in active mode and at wake"),
+}
+
 # ------------------------------------------------------------------ standby
 SAL_DROP = Rule("ovoid", 0.50,
                 "planned drop of the SAL block's chain in standby, VL = VPWR - 0.5 V, which the SAL block "

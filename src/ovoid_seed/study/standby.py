@@ -646,6 +646,182 @@ def retention(where: Corner, folder: Path, count: int, pool: ThreadPoolExecutor)
 
 
 # ==============================================================================
+# column with the SAL block
+# ==============================================================================
+SAL          = "ovoid_sal"
+LOAD         = 40e-12           # A, the retention bench's load on VL
+VL_CHECK     = 0.05             # V, VL against VPWR less the chain's drop at the load
+COLUMN_GUESS = 0.7              # share of VPWR that VL starts from at the operating point
+IV_STEP      = 0.001            # V, the sweep of the chain copy's source
+STBY_SHARE   = 0.1              # the STBY pfet's off-current under this share of the chain's current
+
+
+@dataclass(frozen=True)
+class Column:
+    """A register on its own SAL block in standby."""
+    register: str     # plain or stack
+    stored:   int
+    wells:    str     # "vpwr" or "vl"
+
+
+@dataclass
+class ColumnFigure:
+    leakage: Leakage   # power from VPWR of the SAL block and the register together
+    vl:      float
+
+
+@dataclass
+class Sal:
+    """The SAL block's figures at one corner."""
+    columns:   dict[Column, ColumnFigure]
+    loaded_vl: float                  # VL of the stacked register storing 1 under LOAD
+    hand_vl:   float                  # VPWR less the chain's drop at LOAD, from the chain's own I-V
+    chain_a:   float                  # the loaded chain's own current
+    pfet_a:    float                  # the STBY pfet's off-current there
+    kept:      int                    # the retention bench's figures
+    bench_vl:  float
+    wake_ns:   float
+
+
+def sal_parts(sal_devices: list[Device]) -> tuple[Device, list[Device]]:
+    """The chain nfet and the STBY pfet's fingers of the SAL block."""
+    chain = [d for d in sal_devices if "nfet" in d.model]
+    stby = [d for d in sal_devices if "pfet" in d.model]
+    if len(chain) != 1 or not stby:
+        raise StandbyError("ovoid_sal must hold one chain nfet and the STBY pfet")
+    return chain[0], stby
+
+
+def column_deck(where: Corner, netlists: dict[str, str]) -> str:
+    """Every register in both states, with its wells on VPWR and on VL, each on its own SAL block
+    with STBY high, and one stacked register storing 1 with VL under LOAD."""
+    sal_devices = devices(netlists[SAL])
+    chain, stby = sal_parts(sal_devices)
+    elements = ["Vvgnd VGND 0 0", "Vclk CLK 0 0", "Vd D 0 0", f"Vstby STBY 0 {where.vdd}", f"Vvpwr VPWR 0 {where.vdd}"]
+    probes: dict[str, list[str]] = {}
+    names: dict[str, Column | None] = {}
+    for key in ("plain", "stack"):
+        cell, slave = REGISTERS[key]
+        for stored in (0, 1):
+            for wells in ("vpwr", "vl", "load"):
+                if wells == "load" and (key, stored) != ("stack", 1):
+                    continue
+                name = f"{key}{stored}{wells}"
+                names[name] = None if wells == "load" else Column(key, stored, wells)
+                well = f"vl_{name}" if wells == "vl" else f"w_{name}"
+                elements += [f"Vs_{name} VPWR p_{name} 0", f"Xs{name} STBY vl_{name} p_{name} VGND {SAL}",
+                             f"Xr{name} CLK D q_{name} vl_{name} VGND {well} {cell}"]
+                if wells != "vl":
+                    elements.append(f"Vw_{name} VPWR w_{name} 0")
+                if wells == "load":
+                    elements.append(f"Iload_{name} vl_{name} 0 {LOAD:g}")
+                sets = [f"v(q_{name})={stored * COLUMN_GUESS * where.vdd:.4f}", f"v(vl_{name})={COLUMN_GUESS * where.vdd:.4f}"]
+                sets += [f"v(xr{name}.{node})={nodeset_level(level, stored) * COLUMN_GUESS * where.vdd:.4f}"
+                         for node, level in slave.items()]
+                elements.append(".nodeset " + " ".join(sets))
+                probes[name] = ([probe(f"xr{name}", d, p) for d in devices(netlists[cell]) for p in PARAMETERS] +
+                                [probe(f"xs{name}", d, p) for d in sal_devices for p in PARAMETERS])
+    control = [".control"]
+    for gmin in (GMIN_LEAK, GMIN_LEAK / 10):
+        control += [f"option gmin={gmin:g}", "op", f"echo point {gmin:g}"]
+        for name, column in names.items():
+            supply = f"i(vs_{name}) * {where.vdd}" + (f" + i(vw_{name}) * {where.vdd}" if column is None or column.wells != "vl" else "")
+            control += [f"let supply_{name} = {supply}", f"let q_{name} = v(q_{name})", f"let vl_{name} = v(vl_{name})",
+                        f"print supply_{name} q_{name} vl_{name}"]
+            if gmin == GMIN_LEAK:
+                control += [f"print {' '.join(probes[name][k:k + 30])}" for k in range(0, len(probes[name]), 30)]
+        if gmin == GMIN_LEAK:
+            fingers = " + ".join(f"abs({probe('xsstack1load', d, 'id')})" for d in stby)
+            control += [f"let chain_a = {probe('xsstack1load', chain, 'id')}", f"let pfet_a = {fingers}",
+                        "print chain_a pfet_a"]
+    control.append(".endc")
+    text = "".join(netlists[cell] + "\n" for cell in (PLAIN, STACKED, SAL))
+    return header(where) + text + "\n".join(elements) + "\n" + "\n".join(control) + "\n.end\n"
+
+
+def source_at(rows: list[tuple[float, float]], current: float) -> float:
+    """The source voltage at which a device whose current falls with it carries current, by
+    linear interpolation in log current between the two points around it."""
+    if current <= 0:
+        raise StandbyError(f"a chain current of {current:.4g} A is not a current")
+    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
+        if i0 >= current >= i1 > 0:
+            share = (math.log(i0) - math.log(current)) / (math.log(i0) - math.log(i1)) if i0 != i1 else 0.0
+            return v0 + share * (v1 - v0)
+    raise StandbyError(f"the chain's I-V never carries {current:.4g} A")
+
+
+def chain_curve(path: Path) -> list[tuple[float, float]]:
+    """(source voltage, current) of the chain copy's sweep, the current as a positive figure."""
+    if not path.is_file():
+        raise StandbyError(f"the column run wrote no {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        # the device's current flows from its source into the sweep source
+        rows = [(float(a), float(b)) for a, b in lines[1:]]
+    except ValueError:
+        raise StandbyError(f"{path.name} holds a line that is not two numbers") from None
+    if len(rows) < 2:
+        raise StandbyError(f"{path.name} holds no sweep")
+    return rows
+
+
+def retention_bench(where: Corner, netlists: dict[str, str], folder: Path) -> tuple[int, float, float, float]:
+    """kept, vl_v and wake_ns of the retention bench on the extracted cells, and in the same run
+    VPWR less the chain's drop at LOAD, from the I-V of a copy of the chain's device with gate and
+    drain at VPWR over its source voltage."""
+    chain, _ = sal_parts(devices(netlists[SAL]))
+    geometry = " ".join(chain.line.split()[6:])
+    copy = ["Vcopy SOURCE 0 0", f"Xcopy VPWR VPWR SOURCE VGND {chain.model} {geometry}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run", "echo sweep of the chain copy",
+            f"dc vcopy 0 {where.vdd} {IV_STEP}", "wrdata chain_iv.txt i(vcopy)", ".endc"]
+    deck = (header(where) + netlists[STACKED] + "\n" + netlists[SAL] + "\n" + bench_part("retention", ".end") +
+            "\n".join(copy) + "\n.end\n")
+    # ngspice evaluates the bench's measures again after the sweep, where they fail
+    text = run(deck, folder / "retention", "retention")
+    if "sweep of the chain copy" not in text:
+        raise StandbyError(f"{where.name}: the retention run stopped before the chain's sweep")
+    values = printed(text.split("sweep of the chain copy")[0])
+    hand = source_at(chain_curve(folder / "retention" / "chain_iv.txt"), LOAD)
+    return int(value(values, "kept")), value(values, "vl_v"), value(values, "wake_ns"), hand
+
+
+def sal_figures(where: Corner, folder: Path) -> Sal:
+    netlists = {cell: netlist_text(cell) for cell in (PLAIN, STACKED, SAL)}
+    column_folder = folder / "column"
+    found = blocks(run(column_deck(where, netlists), column_folder, "column"))
+    nominal, lower = found.get(f"{GMIN_LEAK:g}"), found.get(f"{GMIN_LEAK / 10:g}")
+    if nominal is None or lower is None:
+        raise StandbyError(f"{where.name}: the column run printed no operating point")
+    sal_devices = devices(netlists[SAL])
+    columns = {}
+    for key in ("plain", "stack"):
+        cell = REGISTERS[key][0]
+        for stored in (0, 1):
+            for wells in ("vpwr", "vl"):
+                name = f"{key}{stored}{wells}"
+                vl = value(nominal, f"vl_{name}")
+                supply = value(nominal, f"supply_{name}")
+                register, each = register_power(nominal, f"xr{name}", devices(netlists[cell]), vl)
+                block, own = register_power(nominal, f"xs{name}", sal_devices, vl)
+                parts = Parts(register.channel + block.channel, register.junction + block.junction,
+                              register.gidl + block.gidl, register.gate + block.gate)
+                try:
+                    check_parts(parts, supply, f"{where.name} {key} Q = {stored} on its SAL block")
+                    garbled = ""
+                except StandbyError as error:
+                    garbled = str(error).split(": ", 1)[1]
+                q = value(nominal, f"q_{name}")
+                held = q >= HELD * vl if stored else q <= (1 - HELD) * vl
+                figure = Leakage(supply, parts, value(lower, f"supply_{name}"), held, q, garbled,
+                                 {**each, **{f"sal.{k}": v for k, v in own.items()}})
+                columns[Column(key, stored, wells)] = ColumnFigure(figure, vl)
+    kept, bench_vl, wake, hand = retention_bench(where, netlists, folder)
+    return Sal(columns, value(nominal, "vl_stack1load"), hand, value(nominal, "chain_a"), abs(value(nominal, "pfet_a")),
+               kept, bench_vl, wake)
+
+
+# ==============================================================================
 # budget and report
 # ==============================================================================
 def planned_vl(where: Corner) -> float:
@@ -672,6 +848,23 @@ def budget(where: Corner, states: dict[State, Leakage], wells: str = "vpwr") -> 
         except KeyError:
             raise StandbyError(f"{where.name}: the leakage sweep holds no point at the planned VL {level} V") from None
         for label, figure in (("stacked register at the planned VL", low), ("plain register at VPWR", full)):
+            if not figure.resolved:
+                return Budget(where, None, stored, f"the {label} with Q = {stored} is {figure.why}")
+        ratios[stored] = low.supply / full.supply
+    stored = worst_state(ratios)
+    return Budget(where, ratios[stored], stored)
+
+
+def sal_budget(where: Corner, states: dict[State, Leakage], sal: Sal, register: str = "stack",
+               wells: str = "vpwr") -> Budget:
+    """A register on its drawn SAL block (the power that VPWR delivers to both) over the plain
+    register at VPWR, worst state."""
+    ratios = {}
+    for stored in (0, 1):
+        low = sal.columns[Column(register, stored, wells)].leakage
+        full = states[State("plain", stored, round(where.vdd, 4), "vpwr")]
+        for label, figure in ((f"column of the {register} register on its SAL block", low),
+                              ("plain register at VPWR", full)):
             if not figure.resolved:
                 return Budget(where, None, stored, f"the {label} with Q = {stored} is {figure.why}")
         ratios[stored] = low.supply / full.supply
@@ -728,6 +921,7 @@ class CornerResult:
     retention: Retention
     kit:       dict[int, float]
     hand:      tuple[float, float] | None = None
+    sal:       Sal | None = None
 
 
 def report(results: list[CornerResult], count: int, judged_items: list[Judged]) -> str:
@@ -797,6 +991,39 @@ def report(results: list[CornerResult], count: int, judged_items: list[Judged]) 
             share = budget(result.corner, result.states, wells)
             cells.append(f"{share.ratio:.4g} (Q = {share.stored})" if share.ratio is not None else share.why)
         lines.append(f"| {result.corner.name} | {planned_vl(result.corner):g} | {cells[0]} | {cells[1]} |")
+    lines += ["", "## Column with the SAL block", "",
+              f"Each register on its own drawn SAL block with STBY high, CLK and D at VGND: VL with the register's "
+              f"own load, the power that VPWR delivers to both (pW, Q = 0 / Q = 1) and its ratio to the plain "
+              f"register at VPWR (worst state). Under the retention bench's load of {LOAD * 1e12:g} pA: VL, VPWR "
+              f"less the chain's drop at that load from a copy of its device (same run as the bench), the STBY pfet's "
+              f"off-current over the chain's current, the bench's result and the wake (STBY falling to VL within "
+              f"5 % of VPWR).", "",
+              "| corner | register, wells | VL (V) | power | channel | junction | GIDL | ratio |",
+              "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        if result.sal is None:
+            continue
+        for key in ("stack", "plain"):
+            for wells in ("vpwr", "vl"):
+                figures = [result.sal.columns[Column(key, stored, wells)] for stored in (0, 1)]
+                share = sal_budget(result.corner, result.states, result.sal, key, wells)
+                ratio = f"{share.ratio:.4g}" if share.ratio is not None else share.why
+
+                def both(part: str) -> str:
+                    return " / ".join(f"{getattr(f.leakage.parts, part) * 1e12:.4g}" for f in figures)
+
+                lines.append(f"| {result.corner.name} | {REGISTERS[key][0]}, {wells} | "
+                             f"{' / '.join(f'{f.vl:.4g}' for f in figures)} | "
+                             f"{' / '.join(number(f.leakage) for f in figures)} | {both('channel')} | "
+                             f"{both('junction')} | {both('gidl')} | {ratio} |")
+    lines += ["", "| corner | VL under load (V) | from the chain's I-V (V) | STBY pfet off over chain | "
+              "bench kept | bench VL (V) | wake (ns) |", "|---|---|---|---|---|---|---|"]
+    for result in results:
+        sal = result.sal
+        if sal is None:
+            continue
+        lines.append(f"| {result.corner.name} | {sal.loaded_vl:.4g} | {sal.hand_vl:.4g} | "
+                     f"{sal.pfet_a / sal.chain_a:.3g} | {sal.kept} | {sal.bench_vl:.4g} | {sal.wake_ns:.3g} |")
     lines += ["", "## Retention voltage of ovoid_dff_tg_stack", "",
               "| corner | nominal (V) | worst (V) | worst sample | mean (V) | resolution (V) | searched again from VPWR |",
               "|---|---|---|---|---|---|---|"]
@@ -825,12 +1052,35 @@ def judgements(results: list[CornerResult], count: int) -> list[Judged]:
         if where.name in BUDGET_CORNERS:
             share = budget(where, result.states)
             if share.ratio is None:
-                items.append(judged(STUDY, "register_standby", where.name, count, True,
+                items.append(judged(STUDY, "register_standby_ideal", where.name, count, True,
                                     f"not a number: {share.why}"))
             else:
+                items.append(judged(STUDY, "register_standby_ideal", where.name, count, share.ratio > BUDGET,
+                                    f"stacked register at the planned VL {level:g} V (ideal source) over the plain "
+                                    f"one at VPWR, Q = {share.stored}: {share.ratio:.4g}, target at most {BUDGET}"))
+        sal = result.sal
+        if sal is None:
+            continue
+        if where.name in BUDGET_CORNERS:
+            share = sal_budget(where, result.states, sal)
+            if share.ratio is None:
+                items.append(judged(STUDY, "register_standby", where.name, count, True, f"not a number: {share.why}"))
+            else:
                 items.append(judged(STUDY, "register_standby", where.name, count, share.ratio > BUDGET,
-                                    f"stacked register at the planned VL {level:g} V over the plain one at VPWR, "
+                                    f"stacked register on the drawn SAL block over the plain one at VPWR, "
                                     f"Q = {share.stored}: {share.ratio:.4g}, target at most {BUDGET}"))
+        margin = sal.loaded_vl - worst
+        items.append(judged(STUDY, "sal_margin", where.name, count, margin < MARGIN - 1e-9,
+                            f"VL {sal.loaded_vl:.4g} V under {LOAD * 1e12:g} pA over the worst DRV {worst:.4g} V: "
+                            f"{margin:.4g} V, target at least {MARGIN} V"))
+        items.append(judged(STUDY, "stby_off", where.name, count, sal.pfet_a >= STBY_SHARE * sal.chain_a,
+                            f"STBY pfet off-current {sal.pfet_a:.3g} A against the chain's {sal.chain_a:.3g} A, "
+                            f"target under {STBY_SHARE:g} of it"))
+        gap = abs(sal.bench_vl - sal.hand_vl)
+        items.append(judged(STUDY, "vl_hand", where.name, count, gap > VL_CHECK,
+                            f"VL of the retention bench {sal.bench_vl:.4g} V against VPWR less the chain's drop at "
+                            f"{LOAD * 1e12:g} pA from its own I-V, {sal.hand_vl:.4g} V: {gap * 1e3:.3g} mV apart, "
+                            f"target at most {VL_CHECK * 1e3:g} mV"))
     return items
 
 
@@ -854,9 +1104,10 @@ def study(count: int, out: Path, hand_at: str = "tt_025C_1v80") -> list[CornerRe
             stack = pool.submit(stack_factor, where, folder)
             states = pool.submit(leakage, where, folder)
             hand = pool.submit(hand_calculation, where, folder) if where.name == hand_at else None
+            sal = pool.submit(sal_figures, where, folder)
             held = retention(where, folder, count, pool)
             return CornerResult(where, stack.result(), states.result(), held, kit_leakage(where),
-                                hand.result()[:2] if hand else None)
+                                hand.result()[:2] if hand else None, sal.result())
 
         return list(leads.map(one, where_all))
 

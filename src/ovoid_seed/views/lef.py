@@ -10,7 +10,8 @@ from collections.abc import Iterable
 from ovoid_seed.pdk.geometry import Rect
 
 LEF_LAYER = {"LI": "li1", "MET1": "met1", "MET2": "met2"}
-DIRECTION = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"), "VPB": ("INOUT", "POWER")}
+DIRECTION = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"), "VPB": ("INOUT", "POWER"),
+             "VL": ("INOUT", "POWER")}
 
 
 def _rect(rect: Rect) -> str:

@@ -28,6 +28,7 @@ The table below lists the cells drawn so far. Each has a hand-written schematic 
 | ovoid_dff_tg_stack | the same register with forced stacking: each footer as two nfets of half width in series | 5.52 x 10.92 | 26 |
 | ovoid_stack_single | one footer nfet of ovoid_dff_tg (0.84 um) alone, for the stack bench, ports D G VGND | 2.76 x 1.70 | 1 |
 | ovoid_stack_pair | one stacked footer of ovoid_dff_tg_stack (two 0.42 um nfets in series), same ports | 2.76 x 1.70 | 2 |
+| ovoid_sal | SAL block of one column: STBY pfet from VPWR to VL and a chain of one nfet with gate and drain at VPWR, ports STBY VL VPWR VGND | 5.52 x 2.38 | 2 (the pfet as two fingers) |
 
 Three bit cells were drawn at equal area in the three styles of the reference paper (Leakage Power Reduction and Analysis of CMOS Sequential Circuits, section 3), and the candidate selection chose ovoid_bit_gdi for the macro. The rule table names it (`BIT_CELL`). The transmission-gate cell holds two inverters, each driving its node through a transmission gate whose gates are tied on, an equaliser between Q and QB, and one read stack per node (Q drives BLB, QB drives BL). Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8, each at least 0.42 um wide. The inverters are drawn at twice the least length, and the equaliser nfet at 0.80 um. Device sizes, the EVAL width and their reasons are in the rule table, `src/ovoid_seed/pdk/rules.py`.
 
@@ -168,6 +169,9 @@ In standby the column register keeps its word from a reduced supply VL, with CLK
 | benches/stack.sp | ovoid_stack_single, ovoid_stack_pair | off-current at Vds = VPWR of one footer nfet and of the stacked pair, and their ratio X, at gmin 1e-15, 1e-18 and 1e-19 |
 | benches/leakage.sp | ovoid_dff_tg, ovoid_dff_tg_stack, sky130_fd_sc_hd__dfxtp_1 | leakage power of each register storing 0 and 1, at gmin 1e-15 and again at 1e-16 |
 | benches/drv.sp | ovoid_dff_tg_stack | drv_v, the lowest VL that keeps both stored values through 1 ms of standby and a 10 ns wake |
+| benches/retention.sp | ovoid_dff_tg_stack on ovoid_sal | kept (1 and then 0 through 1 ms of standby each), vl_v (VL at the end of each standby under a load of 40 pA), wake_ns (STBY falling to VL within 5 % of VPWR) |
+
+The SAL block (ovoid_sal) ties VL to VPWR through its STBY pfet (pfet_01v8_hvt, 4.0 um as two fingers) while STBY is low. While STBY is high its chain, one nfet_01v8 of 2.0 um with gate and drain at VPWR, holds VL one gate-source voltage below VPWR, so VL is set by the chain and not by a balance of leakages. The chain reaches VL through one mcon only, which the fault open_standby_chain removes (with the source moved to a net of its own in the schematic, so that LVS still passes). The retention bench loads VL with 40 pA, at least twice the column's standby current at its worst corner, and its row retention_vl holds VL between 0.97 V (the worst retention voltage of 1,024 samples plus 0.1 V) and 1.5 V at every corner. With the chain open VL falls below 0 V under that load.
 
 The DRV search steps VL down from VPWR by VPWR / 16 to the first level that loses a value and bisects that step four times, to VPWR / 256. Just above the level at which the slave latch stops holding, the word is lost or kept by the race of the wake, so a bisection over the whole range can settle below a failing level. The signoff rows hold X and every leakage to the tenfold gmin check, every register to its stored value, and every one of 16 samples to a DRV of at most 1.0 V, the planned VL at 1.60 V less the margin of 0.1 V.
 
@@ -189,8 +193,15 @@ The table below gives the figures of the standby study at its CI count (64 DRV s
 | planned VL (V) | 1.3 | 1.1 | 1.1 | 1.45 |
 | stacked at the planned VL over plain at VPWR, wells on VPWR | 0.032 | 0.53 | floor-limited | 0.058 |
 | the same with the wells on VL | 0.012 | 0.37 | floor-limited | 0.018 |
+| VL of ovoid_sal under 40 pA (V) | 1.386 | 1.270 | 1.050 | 1.477 |
+| VL with the stacked register's own load, Q = 0 / Q = 1 (V) | 1.619 / 1.588 | 1.409 / 1.501 | 1.301 / 1.315 | 1.723 / 1.715 |
+| stacked register on ovoid_sal, power from VPWR, Q = 0 / Q = 1 | 4.89 / 4.88 | 31.7 / 30.4 | floor-limited | floor-limited / 16.9 |
+| the same over the plain register at VPWR, worst state | 0.35 | 0.82 | floor-limited | floor-limited |
+| wake, STBY falling to VL within 5 % of VPWR (ns) | 0.075 | 0.089 | 0.129 | 0.072 |
 
 Stacking gains little in the register at tt_025C_1v80 because the footers carry little of its leakage. GIDL of the off pfet_01v8_hvt devices whose drain is at VGND and whose gate is at VPWR takes 13.2 of the 14.2 pW with Q = 0 (2.6 pW in each such pfet, twice that in the master's feedback pfet, whose drain and source are both low). Stacking cuts the channel part from 0.95 to 0.04 pW, so no footer placement or width within the register's frame can remove more than that 0.04 pW (0.3 %). At ss_100C_1v60 stacking removes 15 pW, 12 of them channel leakage (39 to 24 pW with Q = 0), and the junctions to the VPWR-tied wells then carry the rest. Those junctions see VPWR whatever VL is, so with the wells on VPWR the stacked register stays above half of the plain one at every VL (0.53 at 1.1 V, a miss with its key in `signoff/pending`), while with the wells on VL it reaches 0.37. Lowering VL removes GIDL quickly, because GIDL follows the drain-to-gate voltage: at tt_025C_1v80 the stacked register leaks 0.44 pW at 1.3 V. The stack pair's X is 59 at tt_025C_1v80, although the DIBL and body effect alone give about 13 against one 0.42 um device. The 0.84 um device leaks 5.6 times as much as the 0.42 um one at the same bias, not 2 times, because the kit's models bin the two widths apart, and the hand calculation takes both currents from the devices' own runs. At ss_100C_1v60 the junction of the pair's middle diffusion holds that node at 6 mV and the drain junction carries most of the supply current, so X falls to 3.8.
+
+On the drawn SAL block the stacked register meets the standby budget at tt_025C_1v80 (0.35 of the plain register) and misses it at ss_100C_1v60 (0.82). There the register's current hardly falls with VL, and the SAL block's own junctions (the chain's drain on VPWR, the pfet's fingers) add about 11 pW at 100 C, so the block costs more than the lower VL saves. With its own load VL also sits higher than the planned VPWR - 0.5 V (1.59 to 1.62 V at tt_025C_1v80), because the stacked register draws a few pA only. Under the bench's load the chain's VL lies within 5 mV of VPWR less the drop that a copy of its device shows at 40 pA in the same run.
 
 ## 6. Repository
 
