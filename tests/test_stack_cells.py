@@ -6,12 +6,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from layout_ports import assert_ports_on_metal
 
 from ovoid_seed.cli import build
 from ovoid_seed.leaves import LEAVES, dff_tg, stack
 from ovoid_seed.leaves.symmetry import layer_region
 from ovoid_seed.pdk.devices import DeviceError
-from ovoid_seed.pdk.layers import LAYER
 
 ROOT = Path(__file__).parents[1]
 DBU = 0.001
@@ -49,20 +49,7 @@ def test_ports_are_on_met1_inside_the_frame(name):
 
 @pytest.mark.parametrize("name", WIDTHS)
 def test_every_port_is_labelled_on_its_metal(built, name):
-    layout = kdb.Layout()
-    layout.read(str(built / "gds" / f"{name}.gds"))
-    top = layout.cell(name)
-    metal = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYER.MET1)))
-    labels = {}
-    for shape in top.shapes(layout.layer(*LAYER.MET1_LABEL)).each():
-        if shape.is_text():
-            labels[shape.text_string] = kdb.Point(shape.text.x, shape.text.y)
-    assert sorted(labels) == sorted(stack.PORTS)
-    frame = kdb.Box(0, 0, round(stack.WIDTH / layout.dbu), round(stack.HEIGHT / layout.dbu))
-    for port, position in labels.items():
-        assert frame.contains(position), port
-        spot = kdb.Region(kdb.Box(position, position + kdb.Vector(1, 1)))
-        assert not metal.interacting(spot).is_empty(), f"{port} is not on met1"
+    assert_ports_on_metal(built / "gds" / f"{name}.gds", name, stack.PORTS, stack.WIDTH, stack.HEIGHT)
 
 
 @pytest.mark.parametrize("stacked", [False, True])

@@ -494,6 +494,19 @@ def leakage_deck(where: Corner, netlists: dict[str, str], levels: list[float]) -
     return header(where, discrete=True) + text + "\n".join(elements) + "\n" + "\n".join(control) + "\n.end\n"
 
 
+def judged_point(supply: float, lower: float, parts: Parts, q: float, stored: int, level: float, label: str,
+                 by_device: dict[str, Parts]) -> Leakage:
+    """One state's figures, marked garbled where its parts do not add up and not held where Q has
+    left its level."""
+    try:
+        check_parts(parts, supply, label)
+        garbled = ""
+    except StandbyError as error:
+        garbled = str(error).split(": ", 1)[1]
+    held = q >= HELD * level if stored else q <= (1 - HELD) * level
+    return Leakage(supply, parts, lower, held, q, garbled, by_device)
+
+
 def leakage(where: Corner, folder: Path, levels: list[float] | None = None) -> dict[State, Leakage]:
     netlists = {cell: netlist_text(cell) for cell in (PLAIN, STACKED, KIT)}
     levels = levels or vl_levels(where.vdd)
@@ -511,16 +524,9 @@ def leakage(where: Corner, folder: Path, levels: list[float] | None = None) -> d
                     name = f"{key}{stored}"
                     supply = value(nominal, f"supply_{name}")
                     parts, each = register_power(nominal, f"x{name}", devices(netlists[cell]), level)
-                    try:
-                        check_parts(parts, supply, f"{where.name} {key} Q = {stored} at VL {level} V")
-                        garbled = ""
-                    except StandbyError as error:
-                        garbled = str(error).split(": ", 1)[1]
-                    q = value(nominal, f"q_{name}")
-                    held = q >= HELD * level if stored else q <= (1 - HELD) * level
-                    result[State(key, stored, level, wells)] = Leakage(supply, parts, value(lower, f"supply_{name}"),
-                                                                       held, q, garbled,
-                                                                       each if level == levels[0] else {})
+                    result[State(key, stored, level, wells)] = judged_point(
+                        supply, value(lower, f"supply_{name}"), parts, value(nominal, f"q_{name}"), stored, level,
+                        f"{where.name} {key} Q = {stored} at VL {level} V", each if level == levels[0] else {})
     return result
 
 
@@ -806,15 +812,9 @@ def sal_figures(where: Corner, folder: Path) -> Sal:
                 block, own = register_power(nominal, f"xs{name}", sal_devices, vl)
                 parts = Parts(register.channel + block.channel, register.junction + block.junction,
                               register.gidl + block.gidl, register.gate + block.gate)
-                try:
-                    check_parts(parts, supply, f"{where.name} {key} Q = {stored} on its SAL block")
-                    garbled = ""
-                except StandbyError as error:
-                    garbled = str(error).split(": ", 1)[1]
-                q = value(nominal, f"q_{name}")
-                held = q >= HELD * vl if stored else q <= (1 - HELD) * vl
-                figure = Leakage(supply, parts, value(lower, f"supply_{name}"), held, q, garbled,
-                                 {**each, **{f"sal.{k}": v for k, v in own.items()}})
+                figure = judged_point(supply, value(lower, f"supply_{name}"), parts, value(nominal, f"q_{name}"),
+                                      stored, vl, f"{where.name} {key} Q = {stored} on its SAL block",
+                                      {**each, **{f"sal.{k}": v for k, v in own.items()}})
                 columns[Column(key, stored, wells)] = ColumnFigure(figure, vl)
     kept, bench_vl, wake, hand = retention_bench(where, netlists, folder)
     return Sal(columns, value(nominal, "vl_stack1load"), hand, value(nominal, "chain_a"), abs(value(nominal, "pfet_a")),
