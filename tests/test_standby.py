@@ -392,3 +392,10 @@ def test_vl_of_the_retention_bench_against_the_chains_own_drop_at_tt(tmp_path):
     assert abs(sal.bench_vl - sal.hand_vl) < standby.VL_CHECK
     assert sal.loaded_vl == pytest.approx(sal.bench_vl, abs=0.01)
     assert sal.pfet_a < standby.STBY_SHARE * sal.chain_a
+
+
+def test_corners_are_the_configurations_and_the_gidl_corner(tmp_path):
+    names = [where.name for where in standby.corners()]
+    assert names == ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95"]
+    with pytest.raises(standby.StudyError, match="does not exist"):
+        standby.corners(tmp_path / "none.toml")

@@ -31,15 +31,17 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ovoid_seed.characterise.compare import kit_liberty
+from ovoid_seed.characterise.kit_liberty import cell_text, parse
 from ovoid_seed.pdk.rules import SAL_DROP
-from ovoid_seed.study.evaluation import BENCHES
+from ovoid_seed.study.evaluation import BENCHES, StudyError, corners_of
 from ovoid_seed.study.keys import PENDING, Judged, judge, judged, read_pending
 from ovoid_seed.study.ngspice import Corner, SimulationError, corner, cores, fet_models, run
 
@@ -881,13 +883,9 @@ def worst_state(ratios: dict[int, float]) -> int:
 
 def kit_leakage(where: Corner) -> dict[int, float]:
     """dfxtp_1's Liberty leakage in pW with CLK and D low, by stored Q."""
-    import os
-
-    from ovoid_seed.characterise.kit_liberty import cell_text, parse
-    root = os.environ.get("PDK_ROOT")
-    if not root:
+    if not os.environ.get("PDK_ROOT"):
         raise StandbyError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{where.name}.lib"
+    path = kit_liberty(where.name)
     if not path.is_file():
         raise StandbyError(f"the kit has no Liberty {path.name}")
     cell = parse(cell_text(path.read_text(), KIT))
@@ -1088,12 +1086,8 @@ def judgements(results: list[CornerResult], count: int) -> list[Judged]:
 # command
 # ==============================================================================
 def corners(limits: Path = LIMITS) -> list[Corner]:
-    if not limits.is_file():
-        raise StandbyError(f"limits {limits} do not exist")
-    names = [entry["name"] for entry in tomllib.loads(limits.read_text()).get("corner", [])]
-    if not names:
-        raise StandbyError(f"limits {limits} name no corner")
-    return [corner(name) for name in names + [EXTRA_CORNER]]
+    """The configuration's corners, then EXTRA_CORNER."""
+    return corners_of(limits) + [corner(EXTRA_CORNER)]
 
 
 def study(count: int, out: Path, hand_at: str = "tt_025C_1v80") -> list[CornerResult]:
@@ -1125,7 +1119,7 @@ def main(argv: list[str] | None = None) -> int:
         results = study(arguments.samples, arguments.out)
         items = judgements(results, arguments.samples)
         faults = judge(items, rows)
-    except (StandbyError, SimulationError, OSError, ValueError) as error:
+    except (StandbyError, StudyError, SimulationError, OSError, ValueError) as error:
         print(f"standby study: {error}", file=sys.stderr)
         return 1
     text = report(results, arguments.samples, items)
