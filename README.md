@@ -84,7 +84,7 @@ The study prints the figures below, each beside its target.
 | bias | nominal flip offset over the sigma of the flip offsets, evaluation study | at most 0.1 |
 | t_res | per macro, the per-bit quantile 1 - 0.001 / (rows x columns) from the fitted time constant, evaluation study, 2 x 2, 8 x 8 and 64 x 64 | at most 50 ns for the 8 x 8 macro |
 
-Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, where STUDY names the study and the cell (monte_carlo_bit_gdi, evaluation_bit_gdi), with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci` on the macro's bit cell: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. The three candidates' studies at these counts would not fit the studies' six minutes of CI on 2 cores (the transmission-gate cell's alone took 405 s), so CI runs the other two candidates' drawn checks and spec rows only. In the clean-clone CI run of commit 8f118f0 under `taskset -c 0,1` the stages took 85 s (Python environment), 427 s (views and characterisation), 120 s (unit tests), 479 s (signoff ovoid_cells) and 367 s (studies), against allocations of 4, 6, 2, 16 and 6 minutes. The views took 327 to 354 s in the three runs before it, and the studies 409 and 448 s, so both run over and the unit tests sit at their allocation (rows of `signoff/pending`). `make study` runs all three candidates at 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, rewrites `doc/reports/monte_carlo_bit_tg.txt`, `monte_carlo_bit_pt.txt`, `monte_carlo_bit_gdi.txt` and `doc/reports/equaliser.txt`, and writes the selection report `doc/reports/candidates.txt`.
+Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, where STUDY names the study and the cell (monte_carlo_bit_gdi, evaluation_bit_gdi), with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci` on the macro's bit cell: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. The three candidates' studies at these counts would not fit the studies' six minutes of CI on 2 cores (the transmission-gate cell's alone took 405 s), so CI runs the other two candidates' drawn checks and spec rows only. In the clean-clone CI run of commit 8f118f0 under `taskset -c 0,1` the stages took 85 s (Python environment), 427 s (views and characterisation), 120 s (unit tests), 479 s (signoff ovoid_cells) and 367 s (studies), against allocations of 4, 6, 2, 16 and 6 minutes. The views took 328 and 327 s in the two runs before it, and the studies 448 and 409 s, so both run over and the unit tests sit at their allocation (rows of `signoff/pending`). `make study` runs all three candidates at 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, rewrites `doc/reports/monte_carlo_bit_tg.txt`, `monte_carlo_bit_pt.txt`, `monte_carlo_bit_gdi.txt` and `doc/reports/equaliser.txt`, and writes the selection report `doc/reports/candidates.txt`.
 
 ### 3.2 Results of the macro's bit cell
 
