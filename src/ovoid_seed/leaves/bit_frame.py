@@ -36,7 +36,9 @@ Y_EQB     = 4.54
 # ------------------------------------------------------------------ taps
 TAP_X     = {"ptap": (0.14, 0.89), "ntap": (0.18, 0.93)}
 TAP_Y     = {"ptap": (0.14, 0.44), "ntap": (4.62, 4.92)}
-Y_RAIL_CONTACT = {"ptap": 0.15, "ntap": 4.95}
+# The rail contacts sit 0.18 um from the cell edge and their li1 keeps 0.085 um from it, so that
+# two rows abutted upside down on a shared rail keep ct.2 and li.3 across the edge.
+Y_RAIL_CONTACT = {"ptap": 0.18, "ntap": HEIGHT - 0.18}
 
 
 # ==============================================================================

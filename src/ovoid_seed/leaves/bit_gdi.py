@@ -212,9 +212,9 @@ def _centre() -> list[Rect]:
     for y in shields:
         rects.append(Rect("MET1", SPINE - 0.145, y - SHIELD / 2, WIDTH - SPINE + 0.145, y + SHIELD / 2))
         rects += via1(AXIS, y, met1_vertical=False)
-    y_ground_via = 0.165   # its met2 pad (m2.5) stays inside the cell
+    y_ground_via = 0.165   # the strip below reaches the cell edge, so that rows abutted upside down merge it
     rects += via1(AXIS, y_ground_via, met1_vertical=False)
-    rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, y_ground_via - 0.16, AXIS + BIT_LINE_WIDTH / 2,
+    rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, 0.0, AXIS + BIT_LINE_WIDTH / 2,
                       shields[1] + 0.16))
 
     # rails and row lines

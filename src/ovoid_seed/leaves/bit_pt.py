@@ -264,12 +264,12 @@ def _centre() -> list[Rect]:
     # fed from the rail by met2 on the centre line, 0.26 um tall for their vias (via.4a)
     x_shield = rows["column"]["centres"][-1] - 0.145
     gap = LINE / 2 + rule("m1.2") + 0.13
-    y_ground_via = 0.165   # its met2 pad (m2.5) stays inside the cell
+    y_ground_via = 0.165   # the strip below reaches the cell edge, so that rows abutted upside down merge it
     for y in (rows["bar_low"] - gap, rows["bar_high"] + gap):
         rects.append(Rect("MET1", x_shield, y - 0.13, WIDTH - x_shield, y + 0.13))
         rects += via1(AXIS, y, met1_vertical=False)
     rects += via1(AXIS, y_ground_via, met1_vertical=False)
-    rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, y_ground_via - 0.16, AXIS + BIT_LINE_WIDTH / 2,
+    rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, 0.0, AXIS + BIT_LINE_WIDTH / 2,
                       rows["bar_high"] + gap + 0.16))
 
     # rails and row lines; EQB only crosses the cell, for abutment

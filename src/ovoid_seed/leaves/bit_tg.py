@@ -148,10 +148,10 @@ def _centre() -> list[Rect]:
     # the strip is 0.26 um tall for its via (via.4a) and keeps m1.2 from the Q crossing
     y_shield = Y_Q_BAR + LINE / 2 + rule("m1.2") + 0.13
     rects.append(Rect("MET1", SPINE - 0.145, y_shield - 0.13, WIDTH - SPINE + 0.145, y_shield + 0.13))
-    y_ground_via = 0.165   # its met2 pad (m2.5) stays inside the cell
+    y_ground_via = 0.165   # the strip below reaches the cell edge, so that rows abutted upside down merge it
     rects += via1(AXIS, y_shield, met1_vertical=False)
     rects += via1(AXIS, y_ground_via, met1_vertical=False)
-    rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, y_ground_via - 0.16, AXIS + BIT_LINE_WIDTH / 2, y_shield + 0.16))
+    rects.append(Rect("MET2", AXIS - BIT_LINE_WIDTH / 2, 0.0, AXIS + BIT_LINE_WIDTH / 2, y_shield + 0.16))
 
     # rails and row lines
     rects += rails_and_lines()
