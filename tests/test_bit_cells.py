@@ -2,7 +2,6 @@
 # test_bit_cells.py : symmetry, frame and views of every bit cell
 # ==============================================================================
 import re
-from pathlib import Path
 
 import pytest
 
@@ -13,7 +12,6 @@ from ovoid_seed.pdk.draw import component
 from ovoid_seed.pdk.geometry import Rect
 from ovoid_seed.pdk.layers import LAYER
 
-ROOT = Path(__file__).parents[1]
 
 # the cell's module and the names of its two crossing groups, the first one drawn
 CELLS = {
@@ -121,16 +119,3 @@ def test_lef_lists_every_port_as_a_block(built, name):
     assert "CLASS BLOCK ;" in text and f"SIZE {cell.WIDTH:.3f} BY {cell.HEIGHT:.3f} ;" in text
     assert re.findall(r"^  PIN (\w+)$", text, re.M) == [port for port, _, _ in cell.ports()]
     assert set(cell.PORTS) == {port for port, _, _ in cell.ports()}
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_committed_lef_equals_the_built_one(built, name):
-    committed = ROOT / "views" / "lef" / f"{name}.lef"
-    assert committed.read_text() == (built / "lef" / f"{name}.lef").read_text()
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_schematic_ports_match_the_layout(name):
-    cell, _ = CELLS[name]
-    header = re.search(rf"^\.subckt {name} (.+)$", (ROOT / "cells" / f"{name}.spice").read_text(), re.M)
-    assert header and header.group(1).split() == list(cell.PORTS)

@@ -50,6 +50,6 @@ def test_schematic_devices_match_the_rule_table():
         assert model in (NFET, PFET)
 
 
-def test_unknown_leaf_is_refused(tmp_path):
-    with pytest.raises(SystemExit, match="unknown leaf nokit_cell"):
+def test_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="unknown cell nokit_cell"):
         main(["build", "--out", str(tmp_path), "nokit_cell"])

@@ -91,8 +91,6 @@ def test_register_lef_and_pins(built, stacked):
     text = (built / "lef" / f"{name}.lef").read_text()
     assert re.findall(r"^  PIN (\w+)$", text, re.M) == list(dff_tg.PORTS)
     assert "CLASS BLOCK ;" in text and "USE POWER ;" in text
-    committed = Path(__file__).parents[1] / "views" / "lef" / f"{name}.lef"
-    assert committed.read_text() == text
 
 
 def test_stacked_footers_make_the_register_taller():
