@@ -9,7 +9,7 @@ from collections.abc import Callable
 from dataclasses import dataclass
 from types import ModuleType
 
-from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg, sal, stack
+from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg, out, sal, sense, stack
 from ovoid_seed.pdk.geometry import Rect
 
 
@@ -46,6 +46,11 @@ def _sal() -> Leaf:
                 {"STBY": "INPUT"})
 
 
+def _slice(cell: ModuleType, directions: dict[str, str]) -> Leaf:
+    return Leaf(cell.NAME, cell.WIDTH, lambda: cell.HEIGHT, lambda: list(cell.build()[0]),
+                lambda: list(cell.build()[1]), directions)
+
+
 LEAVES = {leaf.name: leaf for leaf in (
     _bit(bit_tg),
     _bit(bit_pt),
@@ -55,4 +60,6 @@ LEAVES = {leaf.name: leaf for leaf in (
     _stack(False),
     _stack(True),
     _sal(),
+    _slice(sense, {"BL": "INPUT", "BLB": "INPUT", "PCH": "INPUT", "STBY": "INPUT", "D": "OUTPUT"}),
+    _slice(out, {"A": "INPUT", "STBY": "INPUT", "DOUT": "OUTPUT"}),
 )}

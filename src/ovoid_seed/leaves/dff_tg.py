@@ -46,6 +46,7 @@ PASS_GATE  = 2.46              # pass-gate contacts, li1 0.17 um right of the M2
 CLKB_X     = 2.53              # met2 clock lines, each beside its output in the clock row
 CLKP_X     = 2.99
 CLOCK_WIDTH = 0.26
+GROUND_VIA  = 0.165          # VGND vias at the side, inside the cell edges so that their met2 pads (m2.5) are too
 
 
 def split_footer(width: float) -> float:
@@ -301,9 +302,8 @@ def build(stacked: bool) -> tuple[tuple[Rect, ...], tuple, float]:
     rects.append(Rect("MET1", SPINE_M2 - 0.145, y_cross - LINE / 2, WIDTH - COLUMN + 0.145, y_cross + LINE / 2))
 
     # ---------------------------------------------------------------- VGND rails joined on met2 at the side
-    # the vias sit 0.165 um inside the cell edges, so that their met2 pads (m2.5) do too
     x_ground = 0.23
-    y_low_via, y_high_via = 0.165, height - 0.165
+    y_low_via, y_high_via = GROUND_VIA, height - GROUND_VIA
     for y in (y_low_via, y_high_via):
         rects += via1(x_ground, y, met1_vertical=False)
     rects.append(Rect("MET2", x_ground - 0.13, y_low_via - 0.16, x_ground + 0.13, y_high_via + 0.16))

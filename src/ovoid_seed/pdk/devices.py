@@ -180,6 +180,18 @@ def via1(x: float, y: float, met1_vertical: bool = False, met2_vertical: bool = 
     ]
 
 
+def via2(x: float, y: float, met2_vertical: bool = True) -> list[Rect]:
+    """via2 between met2 and met3 with least pads on both; met3 is square."""
+    size = rule("via2.1a")
+    m2_long, m2_short = size + 2 * rule("via2.5"), size + 2 * rule("via2.4")
+    m3 = size + 2 * rule("m3.4")
+    return [
+        box("VIA2", x, y, size, size),
+        box("MET2", x, y, m2_short, m2_long) if met2_vertical else box("MET2", x, y, m2_long, m2_short),
+        box("MET3", x, y, m3, m3),
+    ]
+
+
 def tap(kind: str, x0: float, y0: float, x1: float, y1: float) -> list[Rect]:
     """A horizontal well or substrate tap with a row of licons and its li1 pad.
 

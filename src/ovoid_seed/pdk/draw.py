@@ -13,7 +13,8 @@ import klayout.db as kdb
 from ovoid_seed.pdk.geometry import Rect
 from ovoid_seed.pdk.layers import LAYER
 
-PIN_LAYERS = {"MET1": ("MET1_PIN", "MET1_LABEL"), "MET2": ("MET2_PIN", "MET2_LABEL"), "LI": ("LI_PIN", "LI_LABEL")}
+PIN_LAYERS = {"MET1": ("MET1_PIN", "MET1_LABEL"), "MET2": ("MET2_PIN", "MET2_LABEL"), "MET3": ("MET3_PIN", "MET3_LABEL"),
+              "LI": ("LI_PIN", "LI_LABEL")}
 
 
 def component(name: str, rects: Iterable[Rect], ports: Iterable[tuple[str, str, Rect]]) -> gf.Component:

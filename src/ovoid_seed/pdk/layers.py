@@ -45,6 +45,10 @@ USED = (
     ("MET2",      "met2",       "drawing"),
     ("MET2_PIN",  "met2",       "pin"),
     ("MET2_LABEL", "met2",      "label"),
+    ("VIA2",      "via2",       "drawing"),
+    ("MET3",      "met3",       "drawing"),
+    ("MET3_PIN",  "met3",       "pin"),
+    ("MET3_LABEL", "met3",      "label"),
     ("BOUNDARY",  "prBoundary", "boundary"),
 )
 

@@ -88,6 +88,14 @@ RULES: dict[str, Rule] = {rule.name: rule for rule in (
     Rule("m2.4",        0.055, "met2 enclosure of via"),
     Rule("m2.5",        0.085, "met2 enclosure of via on two opposite sides"),
     Rule("m2.6",        0.0676, "met2 area"),
+    Rule("via2.1a",     0.20,  "via2 size"),
+    Rule("via2.2",      0.20,  "via2 spacing"),
+    Rule("via2.4",      0.04,  "met2 enclosure of via2"),
+    Rule("via2.5",      0.085, "met2 enclosure of via2 on two adjacent sides"),
+    Rule("m3.1",        0.30,  "met3 width"),
+    Rule("m3.2",        0.30,  "met3 spacing"),
+    Rule("m3.4",        0.065, "met3 enclosure of via2"),
+    Rule("m3.6",        0.24,  "met3 area"),
 )}
 
 
@@ -224,3 +232,39 @@ SAL_DROP = Rule("ovoid", 0.50,
                 "and with an ideal source there the stacked register leaks 0.03 of the plain one at "
                 "tt_025C_1v80. A larger drop gains little at ss_100C_1v60, where the junctions to the "
                 "VPWR-tied wells carry the leakage, and eats into that margin")
+
+# ------------------------------------------------------------------ column periphery sizes
+# (device group, nfet width, pfet width, length, reason). The runs are schematic
+# columns of eight ovoid_bit_gdi cells over the sense slice, ovoid_dff_tg_stack,
+# ovoid_sal and the output stage, with 6 fF of wiring on each bitline and 10 fF on DOUT.
+SENSE_SIZES = {
+    "precharge_gate": (0.42, 0.42, 0.15,
+                       "least size; the NOR of PCH and STBY drives three pfet gates in the slice"),
+    "precharge":      (None, 0.84, 0.15,
+                       "twice the least width: from 0 V the bitlines of eight rows reach 90 % of VPWR 0.25 ns "
+                       "after the precharge turns on at ss_100C_1v60, so a read that follows power-up or a hold "
+                       "starts from precharged bitlines"),
+    "equaliser":      (None, 0.42, 0.15, "least size; it only evens out what the two precharge pfets leave"),
+    "restore":        (None, 0.42, 0.15,
+                       "least size; each turns on only once the other bitline has fallen, so it holds the high "
+                       "bitline against leakage and never fights the read stack"),
+    "keeper":         (0.42, 0.42, 0.15,
+                       "least size; the two NAND gates of the set-reset latch that keeps the value read while "
+                       "the bitlines are precharged again"),
+    "output":         (0.42, 0.84, 0.15,
+                       "series pfets at twice the least width, so that D rises about as fast as it falls into "
+                       "the register's input gate (0.89 and 0.58 ns from the falling CLK edge at ss_n40C_1v60)"),
+}
+
+OUT_SIZES = {
+    "standby": (0.42, 0.42, 0.15, "least size; the inverter of STBY drives two gates of the NAND"),
+    "hold":    (None, 0.42, 0.15, "least size; the NAND's STBYB pfet only holds X at VPWR in standby"),
+    "gate":    (0.84, 0.84, 0.15,
+                "the NAND's series nfets and its A pfet at twice the least width. "
+                "Schematic output stages on the extracted stacked register into 13 fF (10 fF and the wiring): CLK "
+                "rising to DOUT at half VPWR took 0.93 and 0.92 ns at ss_100C_1v60, against 1.21 and 1.13 ns for "
+                "the two NOR gates with series pfets drawn first"),
+    "output":  (0.84, 1.68, 0.15,
+                "a pfet of two fingers of 0.84 um over a 0.84 um nfet, so that DOUT rises and falls alike into "
+                "10 fF"),
+}

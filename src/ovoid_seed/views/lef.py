@@ -9,7 +9,7 @@ from collections.abc import Iterable
 
 from ovoid_seed.pdk.geometry import Rect
 
-LEF_LAYER = {"LI": "li1", "MET1": "met1", "MET2": "met2"}
+LEF_LAYER = {"LI": "li1", "MET1": "met1", "MET2": "met2", "MET3": "met3"}
 DIRECTION = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"), "VPB": ("INOUT", "POWER"),
              "VL": ("INOUT", "POWER")}
 
@@ -52,7 +52,7 @@ def write_lef(name: str, width: float, height: float, rects: Iterable[Rect],
             f"  END {pin}",
         ]
     lines += ["  OBS", "      LAYER li1 ;", f"        RECT 0.000 0.000 {width:.3f} {height:.3f} ;"]
-    for layer in ("MET1", "MET2"):
+    for layer in ("MET1", "MET2", "MET3"):
         own = [r for r in rects if r.layer == layer and (r.layer, r.x0, r.y0, r.x1, r.y1) not in pin_rects]
         if own:
             lines.append(f"      LAYER {LEF_LAYER[layer]} ;")
