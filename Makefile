@@ -7,7 +7,9 @@ VENV          := .venv
 PYTHON        := $(VENV)/bin/python
 CONFIGS       := signoff/ovoid_cells.toml
 KIT_REGISTER  := sky130_fd_sc_hd__dfxtp_1
-LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack ovoid_stack_single ovoid_stack_pair ovoid_sal
+LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack ovoid_stack_single ovoid_stack_pair ovoid_sal \
+                 ovoid_sense ovoid_out
+COLUMNS       := ovoid_column_2 ovoid_column_8
 
 # stage timer: prints the wall time of one recipe line
 define timed
@@ -29,7 +31,7 @@ $(VENV)/installed: pyproject.toml
 env: $(VENV)/installed
 
 # ------------------------------------------------------------------ views
-# GDS and LEF of every leaf, their netlists from signoff extract, and the register
+# GDS and LEF of every leaf, GDS of the columns, their netlists from signoff extract, and the register
 # Liberty at every corner with the leaf Verilog, from the project's own ngspice runs;
 # a stamp keeps later targets from building them again
 SOURCES := $(shell find src cells benches -type f -not -name '*.pyc') signoff/ovoid_cells.toml signoff/ovoid_cells.limits.toml
@@ -37,8 +39,8 @@ SOURCES := $(shell find src cells benches -type f -not -name '*.pyc') signoff/ov
 views: build/views.stamp
 
 build/views.stamp: $(VENV)/installed $(SOURCES)
-	$(PYTHON) -m ovoid_seed.cli build --out build $(LEAVES)
-	signoff extract signoff/ovoid_cells.toml $(LEAVES) $(KIT_REGISTER)
+	$(PYTHON) -m ovoid_seed.cli build --out build $(LEAVES) $(COLUMNS)
+	signoff extract signoff/ovoid_cells.toml $(LEAVES) $(COLUMNS) $(KIT_REGISTER)
 	$(PYTHON) -m ovoid_seed.characterise
 	touch $@
 
@@ -79,7 +81,8 @@ test: views
 # prints carries a key with its cell and sample count, which must have a row in
 # signoff/pending, and a row at a count it judged must miss; otherwise it exits 1.
 # CI studies the macro's bit cell, the one that the rule table names; make study
-# studies every candidate and writes the selection report.
+# studies every candidate and writes the selection report. The read check compares
+# the column read figures of the signoff run with the bitline, so it follows signoff.
 STUDY_CI   := --samples 64 --reference-samples 256 --noise-repeats 4,6
 STUDY_FULL := --samples 1024 --reference-samples 1024 --noise-repeats 8,24
 STANDBY_CI   := 64
@@ -92,7 +95,9 @@ study-ci: views
 	$(PYTHON) -m ovoid_seed.study.monte_carlo $(STUDY_CI) > build/study/monte_carlo.txt; \
 	    status=$$?; cat build/study/monte_carlo.txt; \
 	$(PYTHON) -m ovoid_seed.study.standby --samples $(STANDBY_CI) > build/study/standby.txt || status=1; \
-	cat build/study/standby.txt; exit $$status
+	cat build/study/standby.txt; \
+	$(PYTHON) -m ovoid_seed.characterise.read > build/study/read.txt || status=1; \
+	cat build/study/read.txt; exit $$status
 
 study: views
 	mkdir -p doc/reports build/study/full

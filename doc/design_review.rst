@@ -26,7 +26,7 @@ The findings below come from the design review of the architecture. The fixes ar
      - Bitlines are never precharged before the first read, so after power-up, hold or standby the first read senses the sense stage's own offset.
      - high
      - Precharge whenever no word line can be up: while CLK is high and whenever the latched REN is low.
-     - read bench from a DC point with bitlines at 0 V and no clock edge before the first read, at 2 and 8 rows and every corner, and a read after 1 ms with REN low at ss_100C_1v60. Part: column periphery and macro (work order steps 5 and 6).
+     - read bench from a DC point with bitlines at 0 V and no clock edge before the first read, at 2 and 8 rows and every corner, and a read after 1 ms with REN low at ss_100C_1v60. The sense slice turns the precharge on while PCH or STBY is high. Rows read_2 and read_8 of signoff ovoid_cells (benches/read_2.sp and read_8.sp on the extracted columns ovoid_column_2 and ovoid_column_8, every row of two columns holding complementary words, from an operating point with the bitlines at 0 V) and read_hold_8 (the first read 1 ms later at ss_100C_1v60): met at every corner in the signoff run of this part. The benches drive PCH by the rule in place of the control slice, which is not built (pending row plan:cell:ovoid_ctrl), so the row stays open until the control slice drives it.
      - open
    * - R2
      - With a least-size equaliser the equalised cell keeps its previous value at the slow corners.
@@ -108,7 +108,7 @@ The cases below were found by reading the plan and the specification, without si
      - No CLK pulse width or period limit reaches the block's timing analysis, so a short low phase lets the register load before the bitlines have developed.
      - high
      - Measure the least CLK low width, high width and period by correct reads, for each size and corner, and write them into Liberty and the Verilog specify block.
-     - read-port characterisation and the arcs check of the macro's Liberty. Part: macro views (work order step 6). Pending row review:clk_width_and_period.
+     - read-port characterisation and the arcs check of the macro's Liberty. Part: macro views (work order step 6). The least CLK low width of the column of eight rows by correct reads of every row is measured at every corner (benches/read_low_8.sp, row clk_low_8 of signoff ovoid_cells). Pending row review:clk_width_and_period for the high width, the period, the macro sizes and the views.
      - open
    * - S3
      - The Verilog model returns the expected word even if EVAL is never pulsed, so a block that never evaluates passes its testbench.
@@ -321,6 +321,31 @@ The findings below were made while drawing the parts.
      - medium
      - A sample that does not flip within the bracket is counted per corner and judged by its own keyed figure (bracketed, target 0); the spread, bias and t_res are taken over the samples that flip.
      - tests/test_evaluation.py: an unbracketed sample is counted and judged, a garbled value still fails. The pass-transistor cell's study at 1,024 samples (make study).
+     - closed
+
+   * - P24
+     - The bit cells could not be abutted upside down on a shared rail, as a column needs: their rail contacts sat 0.15 um from the edge, so two rows put their mcons 0.13 um apart (ct.2) and their li1 0.13 um apart (li.3), and the centre VGND met2 stopped 5 nm short of the edge (m2.2).
+     - high
+     - The rail contacts of all three bit cells sit 0.18 um from the edge with their li1 0.095 um from it, and the centre met2 reaches the edge, so that abutted rows merge it.
+     - drc of ovoid_column_2 and ovoid_column_8 in signoff ovoid_cells, and drc and lvs of the three bit cells there.
+     - closed
+   * - P25
+     - With the SAL block turned upside down under the register, the two cells' substrate taps face each other 0.26 um apart across the shared VGND edge (difftap.3) with their psdm 0.01 um apart (psdm.1).
+     - medium
+     - The column places the output stage, turned upside down, between the register and the SAL block; the output stage keeps its nsdm and its rail contact clear of the register's bottom edge.
+     - drc of both columns in signoff ovoid_cells.
+     - closed
+   * - P26
+     - An output stage of two NOR gates with series pfets took 1.27 and 1.33 ns from the rising CLK edge to DOUT into 10 fF at ss_100C_1v60 on the extracted column, over the clock-to-output budget of 1 ns.
+     - medium
+     - The output stage is a NAND of A and the inverse of STBY, which keeps the standby clamp and the cut of a reduced A, and an inverter with a pfet of two 0.84 um fingers (0.93 ns in the schematic run named in the rule table).
+     - row clk_out_8 of signoff ovoid_cells (stated, at every corner); the macro's budget stays in pending row plan:budget:clock_to_output.
+     - open
+   * - P27
+     - The read energy moved by 3 % for each halving of the time step with the trapezoidal rule (141, 139 and 135 fJ at 10, 5 and 2 ps on the schematic column), because the supply current rings at the edges; the first read of a bench may find its register already holding the value, so averaging it in lowers the energy of a short column.
+     - medium
+     - The read benches integrate with the Gear method (134.6 and 135.1 fJ at 10 and 5 ps) and average the energy over the reads after the first.
+     - the read check (python -m ovoid_seed.characterise.read): the energy of the 8-row column over the 2-row one against the added bitline capacitance times VPWR squared.
      - closed
 
 6. Choice of the bit cell and the change of plan

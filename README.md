@@ -17,7 +17,7 @@ The project needs the sign-off command `signoff`. `make test` runs `signoff run`
 
 ## 2. Cells
 
-The table below lists the cells drawn so far. Each has a hand-written schematic in `cells/`, a generator in `src/ovoid_seed/leaves/`, and a LEF under `views/lef/` that must equal the rebuilt one.
+The table below lists the leaves drawn so far. Each has a hand-written schematic in `cells/`, a generator in `src/ovoid_seed/leaves/`, and a LEF under `views/lef/` that must equal the rebuilt one. The columns of section 6 are built from them.
 
 | cell | function | size (um) | devices |
 |---|---|---|---|
@@ -29,6 +29,8 @@ The table below lists the cells drawn so far. Each has a hand-written schematic 
 | ovoid_stack_single | one footer nfet of ovoid_dff_tg (0.84 um) alone, for the stack bench, ports D G VGND | 2.76 x 1.70 | 1 |
 | ovoid_stack_pair | one stacked footer of ovoid_dff_tg_stack (two 0.42 um nfets in series), same ports | 2.76 x 1.70 | 2 |
 | ovoid_sal | SAL block of one column: STBY pfet from VPWR to VL and a chain of one nfet with gate and drain at VPWR, ports STBY VL VPWR VGND | 5.52 x 2.38 | 2 (the pfet as two fingers) |
+| ovoid_sense | precharge and sense slice of one column: precharge and equaliser, cross-coupled restore pfets, a NAND keeper latch and the output NOR, ports BL BLB PCH STBY D VPWR VGND | 5.52 x 4.08 | 21 |
+| ovoid_out | output stage of one column: NAND of A and the inverse of STBY, and an inverter that drives DOUT, ports A STBY DOUT VPWR VGND | 5.52 x 2.72 | 8 (the output pfet as two fingers) |
 
 Three bit cells were drawn at equal area in the three styles of the reference paper (Leakage Power Reduction and Analysis of CMOS Sequential Circuits, section 3), and the candidate selection chose ovoid_bit_gdi for the macro. The rule table names it (`BIT_CELL`). The transmission-gate cell holds two inverters, each driving its node through a transmission gate whose gates are tied on, an equaliser between Q and QB, and one read stack per node (Q drives BLB, QB drives BL). Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8, each at least 0.42 um wide. The inverters are drawn at twice the least length, and the equaliser nfet at 0.80 um. Device sizes, the EVAL width and their reasons are in the rule table, `src/ovoid_seed/pdk/rules.py`.
 
@@ -203,18 +205,70 @@ Stacking gains little in the register at tt_025C_1v80 because the footers carry 
 
 On the drawn SAL block the stacked register meets the standby budget at tt_025C_1v80 (0.35 of the plain register) and misses it at ss_100C_1v60 (0.82). There the register's current hardly falls with VL, and the SAL block's own junctions (the chain's drain on VPWR, the pfet's fingers) add about 11 pW at 100 C, so the block costs more than the lower VL saves. With its own load VL also sits higher than the planned VPWR - 0.5 V (1.59 to 1.62 V at tt_025C_1v80), because the stacked register draws a few pA only. Under the bench's load the chain's VL lies within 5 mV of VPWR less the drop that a copy of its device shows at 40 pA in the same run.
 
-## 6. Repository
+## 6. Column periphery and read
+
+A column stacks, from the bottom, the SAL block, the output stage upside down, the stacked register, the sense slice and the bit cells of the macro's cell (ovoid_bit_gdi), every even row upside down, so that each pair of neighbours shares a rail. `src/ovoid_seed/column.py` holds this tiling plan and draws the columns ovoid_column_2 and ovoid_column_8, with the leaves as GDS references. The leaves meet by abutment apart from the nets below, which the column joins on met2 tracks of the hd grid that every slice keeps free (`src/ovoid_seed/leaves/periphery.py`), and the register's CLK, which it takes up to a met3 line across the column.
+
+| net | track (x, um) | from, to |
+|---|---|---|
+| VGND, VPWR | 0.23, 0.69 | spines over the whole column, with a via on every rail (one where two rails meet) and on the register's well tap |
+| D | 2.07 | sense slice output down to the register input |
+| DOUT | 2.99 | output stage down to the column's bottom edge |
+| Q | 3.45 | register output down to the output stage |
+| VL | 4.83 | SAL block up to the register's supply rail |
+| STBY | 5.29 | SAL block through the output stage up to the sense slice |
+| CLK | 1.15, then met3 | register clock pad up to the clock line |
+
+The output stage lies between the register and the SAL block because the substrate taps of those two face each other across a shared VGND edge 0.26 um apart, under difftap.3. For the same reason of shared rails, the bit cells' rail contacts sit 0.18 um from the cell edge and their centre VGND strip reaches it, so that two rows abutted upside down keep ct.2, li.3 and m2.2 (`bit_frame.py`). The columns have hand-written schematics composed from the leaf schematics, no LEF of their own, and are signed off in `signoff/ovoid_cells.toml` for DRC, LVS and extraction like the leaves.
+
+The sense slice precharges both bitlines while PCH or STBY is high, through the NOR PG of the two. In a read the selected cell pulls one bitline down and the cross-coupled restore pfets then hold the other at VPWR, so both reach full swing without a sense-enable timing. Two NAND gates form a set-reset latch on the bitlines that keeps the value read while the next precharge raises both again, and the register input D is the NOR of the latch and STBY, so it rests at VGND in standby. The output stage takes the register output A through a NAND with the inverse of STBY, so that a reduced high level of A in standby draws no current, and its inverter restores DOUT to full swing and holds it at VGND in standby. Sizes and their reasons are the tables SENSE_SIZES and OUT_SIZES of the rule table.
+
+The benches below run on the extracted cells at every corner of `signoff/ovoid_cells.toml`. Until the control slice exists the benches drive PCH by the precharge rule: high until the first read and while CLK is high, from 100 ps after the rising edge, when the register's master latch has closed. The word line of the row read rises with the falling CLK edge and falls with the rising one, so the read delay leaves out the decoder's.
+
+| bench | cell | figures |
+|---|---|---|
+| benches/sense.sp | ovoid_sense | ok: with 10 fF on each bitline and sinks of 10 uA on both, 1 uA more on one, D follows the differential of each sign, holds through the precharge, rests at VGND in standby and returns after it |
+| benches/output.sp | ovoid_out | ok: DOUT into 10 fF follows A to within 10 % of each rail and stays at VGND in standby with A at VPWR - 0.5 V |
+| benches/read_2.sp, read_8.sp | ovoid_column_2, ovoid_column_8 | two columns holding complementary words read row by row at 100 MHz from an operating point with the bitlines at 0 V: ok (each register input at full rail before the rising edge, DOUT right at the end of the cycle, every bit kept), delay_ns (falling CLK edge to a full-rail D, the longest read), clk_out_ns (rising CLK edge to DOUT at half VPWR into 10 fF), energy_fj (one read of one column, with the charge of the drivers, over the reads after the first) |
+| benches/read_low_8.sp | ovoid_column_8 | clk_low_ns, the least CLK low width at which every row of both columns is read correctly, by bisection over 0.2 to 4.0 ns to 30 ps, with clk_low_fail_ns, the failing width just below it |
+
+The row read_hold_8 runs read_8 at ss_100C_1v60 with the first read 1 ms after the start, the precharge on and no register clock edge before it (REN low). The table below gives the figures of the signoff run of the committed sources (`signoff run signoff/ovoid_cells.toml` on 8 cores in this checkout).
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 |
+|---|---|---|---|
+| every read correct, 2 and 8 rows | yes | yes (and after 1 ms) | yes |
+| read delay, 2 / 8 rows (ns) | 0.94 / 1.02 | 1.54 / 1.70 | 1.67 / 1.81 |
+| least CLK low width, 8 rows (ns) | 0.79 | 1.39 | 1.48 |
+| CLK to DOUT into 10 fF, 8 rows (ns) | 0.62 | 1.02 | 1.12 |
+| read energy of one column, 2 / 8 rows (fJ) | 272 / 295 | 216 / 235 | 209 / 228 |
+| sense slice and output stage benches | met | met | met |
+
+The read delay is set mostly by the sense slice, not the bitline. At tt_025C_1v80 the read check below estimates 0.17 ns for PG to turn the precharge off, 0.12 ns for the read stack to pull the bitline of eight rows (13.7 fF) to VPWR / 2, 0.10 ns for the keeper and 0.22 ns for the output NOR to bring D to full rail. The clock-to-output figure runs from the column's own register clock, with no clock gate, and it already exceeds the macro's budget of 1 ns at both slow corners (pending row plan:budget:clock_to_output). Most of the read energy is the register's clock, PCH and the charge of DOUT's 10 fF, which every read moves; each further row adds about 3.8 fJ.
+
+`python -m ovoid_seed.characterise.read` checks the figures of that run at tt_025C_1v80 against hand estimates. The bitline capacitance comes from a ramp on the extracted column, and that of the keeper's nodes and D, which are gate outputs, from a small-signal current at 100 GHz. Each stage of the read path takes C times the integral of dV / I(V), with I(V) from a DC sweep of its driving devices alone at full gate drive: PG turning the precharge off, the read stack pulling a bitline to VPWR / 2, each keeper NAND, and the output NOR taking D to within 10 % of a rail. The read delay of the 8-row column must lie within a factor of 2 of the sum of the slower path's stages, the difference between the two columns within a factor of 2 of the bitline stages' difference, and the energy difference within 25 % of the added bitline capacitance times VPWR squared. CI runs it after signoff, with keyed misses as the studies have them.
+
+CHECK_| figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 |
+|---|---|---|---|
+| every read correct, 2 and 8 rows | yes | yes (and after 1 ms) | yes |
+| read delay, 2 / 8 rows (ns) | 0.94 / 1.02 | 1.54 / 1.70 | 1.67 / 1.81 |
+| least CLK low width, 8 rows (ns) | 0.79 | 1.39 | 1.48 |
+| CLK to DOUT into 10 fF, 8 rows (ns) | 0.62 | 1.02 | 1.12 |
+| read energy of one column, 2 / 8 rows (fJ) | 272 / 295 | 216 / 235 | 209 / 228 |
+| sense slice and output stage benches | met | met | met |
+
+## 7. Repository
 
 The repository is laid out as follows.
 
 | path | content |
 |---|---|
 | src/ovoid_seed/pdk/ | layer map read from the kit, cross-sections, rule table, device, contact and via generators |
-| src/ovoid_seed/leaves/ | leaf generators and the mirror check |
+| src/ovoid_seed/leaves/ | leaf generators, the frame of the periphery slices and the mirror check |
+| src/ovoid_seed/column.py | tiling plan and layout of the columns |
 | src/ovoid_seed/views/ | LEF, Liberty and Verilog writers |
-| src/ovoid_seed/characterise/ | benches and measurements of clocked cells, the kit Liberty reader and the comparison with dfxtp_1 |
+| src/ovoid_seed/characterise/ | benches and measurements of clocked cells, the kit Liberty reader, the comparison with dfxtp_1 and the read check of the columns |
 | src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study, the Monte Carlo study with its figures and keyed misses, the candidate selection, the standby study and the puf_offset bench command |
-| cells/ | hand-written leaf schematics and leaf Verilog models |
+| cells/ | hand-written leaf and column schematics and leaf Verilog models |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | views/ | committed LEF of the leaves, Liberty of the registers, leaf Verilog with specify blocks |
@@ -223,6 +277,6 @@ The repository is laid out as follows.
 
 `make commit-views` copies freshly built views over the committed ones.
 
-## 7. What CI runs
+## 8. What CI runs
 
-CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples, and the standby study with 64 DRV samples a corner (section 5). The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
+CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples, the standby study with 64 DRV samples a corner (section 5), and the read check of the columns (section 6). The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
