@@ -230,7 +230,7 @@ The benches below run on the extracted cells at every corner of `signoff/ovoid_c
 | benches/sense.sp | ovoid_sense | ok: with 10 fF on each bitline and sinks of 10 uA on both, 1 uA more on one, D follows the differential of each sign, holds through the precharge, rests at VGND in standby and returns after it |
 | benches/output.sp | ovoid_out | ok: DOUT into 10 fF follows A to within 10 % of each rail and stays at VGND in standby with A at VPWR - 0.5 V |
 | benches/read_2.sp, read_8.sp | ovoid_column_2, ovoid_column_8 | two columns holding complementary words read row by row at 100 MHz from an operating point with the bitlines at 0 V: ok (each register input at full rail before the rising edge, DOUT right at the end of the cycle, every bit kept), delay_ns (falling CLK edge to a full-rail D, the longest read), clk_out_ns (rising CLK edge to DOUT at half VPWR into 10 fF), energy_fj (one read of one column, with the charge of the drivers, over the reads after the first) |
-| benches/read_low_2.sp, read_low_8.sp | ovoid_column_2, ovoid_column_8 | clk_low_ns, the least CLK low width at which every row of both columns is read correctly with a high width of 3 ns, by bisection over 0.2 to 4.0 ns to 30 ps (`benches/read_low.inc`), with clk_low_fail_ns, the failing width just below it |
+| benches/read_low_2.sp, read_low_8.sp | ovoid_column_2, ovoid_column_8 | clk_low_ns, the least CLK low width at which every row of both columns is read correctly with a high width of 2.5 ns, by bisection over 0.4 to 2.5 ns to 33 ps (`benches/read_low.inc`), with clk_low_fail_ns, the failing width just below it |
 
 The row read_hold_8 runs read_8 at ss_100C_1v60 with the first read 1 ms after the start, the precharge on and no register clock edge before it (REN low). The table below gives the figures of the signoff run of the committed sources (`signoff run signoff/ovoid_cells.toml` on 8 cores in this checkout).
 
@@ -238,7 +238,7 @@ The row read_hold_8 runs read_8 at ss_100C_1v60 with the first read 1 ms after t
 |---|---|---|---|
 | every read correct, 2 and 8 rows | yes | yes (and after 1 ms) | yes |
 | read delay, 2 / 8 rows (ns) | 0.94 / 1.02 | 1.54 / 1.70 | 1.67 / 1.81 |
-| least CLK low width, 2 / 8 rows (ns) | 0.70 / 0.79 | 1.24 / 1.39 | 1.33 / 1.48 |
+| least CLK low width, 2 / 8 rows (ns) | 0.73 / 0.79 | 1.22 / 1.38 | 1.35 / 1.48 |
 | CLK to DOUT into 10 fF, 8 rows (ns) | 0.62 | 1.02 | 1.12 |
 | read energy of one column, 2 / 8 rows (fJ) | 272 / 295 | 216 / 235 | 209 / 228 |
 | sense slice and output stage benches | met | met | met |
@@ -251,7 +251,7 @@ CHECK_| figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 |
 |---|---|---|---|
 | every read correct, 2 and 8 rows | yes | yes (and after 1 ms) | yes |
 | read delay, 2 / 8 rows (ns) | 0.94 / 1.02 | 1.54 / 1.70 | 1.67 / 1.81 |
-| least CLK low width, 2 / 8 rows (ns) | 0.70 / 0.79 | 1.24 / 1.39 | 1.33 / 1.48 |
+| least CLK low width, 2 / 8 rows (ns) | 0.73 / 0.79 | 1.22 / 1.38 | 1.35 / 1.48 |
 | CLK to DOUT into 10 fF, 8 rows (ns) | 0.62 | 1.02 | 1.12 |
 | read energy of one column, 2 / 8 rows (fJ) | 272 / 295 | 216 / 235 | 209 / 228 |
 | sense slice and output stage benches | met | met | met |
