@@ -26,7 +26,7 @@ The findings below come from the design review of the architecture. The fixes ar
      - Bitlines are never precharged before the first read, so after power-up, hold or standby the first read senses the sense stage's own offset.
      - high
      - Precharge whenever no word line can be up: while CLK is high and whenever the latched REN is low.
-     - read bench from a DC point with bitlines at 0 V and no clock edge before the first read, at 2 and 8 rows and every corner, and a read after 1 ms with REN low at ss_100C_1v60. The sense slice turns the precharge on while PCH or STBY is high. Rows read_2 and read_8 of signoff ovoid_cells (benches/read_2.sp and read_8.sp on the extracted columns ovoid_column_2 and ovoid_column_8, every row of two columns holding complementary words, from an operating point with the bitlines at 0 V) and read_hold_8 (the first read 1 ms later at ss_100C_1v60): met at every corner in the signoff run of this part. The benches drive PCH by the rule in place of the control slice, which is not built (pending row plan:cell:ovoid_ctrl), so the row stays open until the control slice drives it.
+     - read bench from a DC point with bitlines at 0 V and no clock edge before the first read, at 2 and 8 rows and every corner, and a read after 1 ms with REN low at ss_100C_1v60. The sense slice turns the precharge on while PCH or STBY is high. Rows read_2 and read_8 of signoff ovoid_cells (benches/read_2.sp and read_8.sp on the extracted columns ovoid_column_2 and ovoid_column_8, every row of two columns holding complementary words, from an operating point with the bitlines at 0 V) and read_hold_8 (the first read 1 ms later at ss_100C_1v60): met at every corner in the signoff run of commit 5fd51e4 and in its clean-clone CI run. The benches drive PCH by the rule in place of the control slice, which is not built (pending row plan:cell:ovoid_ctrl), so the row stays open until the control slice drives it.
      - open
    * - R2
      - With a least-size equaliser the equalised cell keeps its previous value at the slow corners.
@@ -108,7 +108,7 @@ The cases below were found by reading the plan and the specification, without si
      - No CLK pulse width or period limit reaches the block's timing analysis, so a short low phase lets the register load before the bitlines have developed.
      - high
      - Measure the least CLK low width, high width and period by correct reads, for each size and corner, and write them into Liberty and the Verilog specify block.
-     - read-port characterisation and the arcs check of the macro's Liberty. Part: macro views (work order step 6). The least CLK low width of the column of eight rows by correct reads of every row is measured at every corner (benches/read_low_8.sp, row clk_low_8 of signoff ovoid_cells). Pending row review:clk_width_and_period for the high width, the period, the macro sizes and the views.
+     - read-port characterisation and the arcs check of the macro's Liberty. Part: macro views (work order step 6). The least CLK low width by correct reads of every row is measured at every corner for the columns of two and eight rows (benches/read_low_2.sp and read_low_8.sp, rows clk_low_2 and clk_low_8 of signoff ovoid_cells: 0.79, 1.38 and 1.48 ns for eight rows at tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60, signoff run of commit 5fd51e4). Pending row review:clk_width_and_period for the high width, the period, the macro sizes and the views.
      - open
    * - S3
      - The Verilog model returns the expected word even if EVAL is never pulsed, so a block that never evaluates passes its testbench.

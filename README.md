@@ -86,7 +86,7 @@ The study prints the figures below, each beside its target.
 | bias | nominal flip offset over the sigma of the flip offsets, evaluation study | at most 0.1 |
 | t_res | per macro, the per-bit quantile 1 - 0.001 / (rows x columns) from the fitted time constant, evaluation study, 2 x 2, 8 x 8 and 64 x 64 | at most 50 ns for the 8 x 8 macro |
 
-Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, where STUDY names the study and the cell (monte_carlo_bit_gdi, evaluation_bit_gdi), with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci` on the macro's bit cell: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. The three candidates' studies at these counts would not fit the studies' six minutes of CI on 2 cores (the transmission-gate cell's alone took 405 s), so CI runs the other two candidates' drawn checks and spec rows only. In the clean-clone CI run of commit 8f118f0 under `taskset -c 0,1` the stages took 85 s (Python environment), 427 s (views and characterisation), 120 s (unit tests), 479 s (signoff ovoid_cells) and 367 s (studies), against allocations of 4, 6, 2, 16 and 6 minutes. The views took 328 and 327 s in the two runs before it, and the studies 448 and 409 s, so both run over and the unit tests sit at their allocation (rows of `signoff/pending`). `make study` runs all three candidates at 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, rewrites `doc/reports/monte_carlo_bit_tg.txt`, `monte_carlo_bit_pt.txt`, `monte_carlo_bit_gdi.txt` and `doc/reports/equaliser.txt`, and writes the selection report `doc/reports/candidates.txt`.
+Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, where STUDY names the study and the cell (monte_carlo_bit_gdi, evaluation_bit_gdi), with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci` on the macro's bit cell: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. The three candidates' studies at these counts would not fit the studies' six minutes of CI on 2 cores (the transmission-gate cell's alone took 405 s), so CI runs the other two candidates' drawn checks and spec rows only. In the clean-clone CI run of commit 5fd51e4 under `taskset -c 0,1`, with an empty HOME, the stages took 77 s (Python environment), 391 s (views and characterisation), 156 s (unit tests), 806 s (signoff ovoid_cells) and 392 s (studies), against allocations of 4, 6, 2, 16 and 6 minutes, 30 min 23 s in all. In the run of commit 95b5b28 before it they took 75, 371, 139, 986 and 379 s; the searches of the least CLK low width were then shortened, which brought the signoff stage within its allocation. The views, unit tests and studies run over theirs (rows of `signoff/pending`). `make study` runs all three candidates at 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, rewrites `doc/reports/monte_carlo_bit_tg.txt`, `monte_carlo_bit_pt.txt`, `monte_carlo_bit_gdi.txt` and `doc/reports/equaliser.txt`, and writes the selection report `doc/reports/candidates.txt`.
 
 ### 3.2 Results of the macro's bit cell
 
@@ -232,7 +232,7 @@ The benches below run on the extracted cells at every corner of `signoff/ovoid_c
 | benches/read_2.sp, read_8.sp | ovoid_column_2, ovoid_column_8 | two columns holding complementary words read row by row at 100 MHz from an operating point with the bitlines at 0 V: ok (each register input at full rail before the rising edge, DOUT right at the end of the cycle, every bit kept), delay_ns (falling CLK edge to a full-rail D, the longest read), clk_out_ns (rising CLK edge to DOUT at half VPWR into 10 fF), energy_fj (one read of one column, with the charge of the drivers, over the reads after the first) |
 | benches/read_low_2.sp, read_low_8.sp | ovoid_column_2, ovoid_column_8 | clk_low_ns, the least CLK low width at which every row of both columns is read correctly with a high width of 2.5 ns, by bisection over 0.4 to 2.5 ns to 33 ps (`benches/read_low.inc`), with clk_low_fail_ns, the failing width just below it |
 
-The row read_hold_8 runs read_8 at ss_100C_1v60 with the first read 1 ms after the start, the precharge on and no register clock edge before it (REN low). The table below gives the figures of the signoff run of the committed sources (`signoff run signoff/ovoid_cells.toml` on 8 cores in this checkout).
+The row read_hold_8 runs read_8 at ss_100C_1v60 with the first read 1 ms after the start, the precharge on and no register clock edge before it (REN low). The table below gives the figures of the signoff run of commit 5fd51e4 (`signoff run signoff/ovoid_cells.toml` on 8 cores in this checkout), which CI runs the same way.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 |
 |---|---|---|---|
@@ -245,16 +245,15 @@ The row read_hold_8 runs read_8 at ss_100C_1v60 with the first read 1 ms after t
 
 The read delay is set mostly by the sense slice, not the bitline. At tt_025C_1v80 the read check below estimates 0.17 ns for PG to turn the precharge off, 0.12 ns for the read stack to pull the bitline of eight rows (13.7 fF) to VPWR / 2, 0.10 ns for the keeper and 0.22 ns for the output NOR to bring D to full rail. The clock-to-output figure runs from the column's own register clock, with no clock gate, and it already exceeds the macro's budget of 1 ns at both slow corners (pending row plan:budget:clock_to_output). Most of the read energy is the register's clock, PCH and the charge of DOUT's 10 fF, which every read moves; each further row adds about 3.8 fJ.
 
-`python -m ovoid_seed.characterise.read` checks the figures of that run at tt_025C_1v80 against hand estimates. The bitline capacitance comes from a ramp on the extracted column, and that of the keeper's nodes and D, which are gate outputs, from a small-signal current at 100 GHz. Each stage of the read path takes C times the integral of dV / I(V), with I(V) from a DC sweep of its driving devices alone at full gate drive: PG turning the precharge off, the read stack pulling a bitline to VPWR / 2, each keeper NAND, and the output NOR taking D to within 10 % of a rail. The read delay of the 8-row column must lie within a factor of 2 of the sum of the slower path's stages, the difference between the two columns within a factor of 2 of the bitline stages' difference, and the energy difference within 25 % of the added bitline capacitance times VPWR squared. CI runs it after signoff, with keyed misses as the studies have them.
+`python -m ovoid_seed.characterise.read` checks the figures of a signoff run at tt_025C_1v80 against hand estimates. The bitline capacitance comes from a ramp on the extracted column, and that of the keeper's nodes and D, which are gate outputs, from a small-signal current at 100 GHz. Each stage of the read path takes C times the integral of dV / I(V), with I(V) from a DC sweep of its driving devices alone at full gate drive: PG turning the precharge off, the read stack pulling a bitline to VPWR / 2, each keeper NAND, and the output NOR taking D to within 10 % of a rail. The read delay of the 8-row column must lie within a factor of 2 of the sum of the slower path's stages, the difference between the two columns within a factor of 2 of the bitline stages' difference, and the energy difference within 25 % of the added bitline capacitance times VPWR squared. CI runs it after signoff, with keyed misses as the studies have them.
 
-CHECK_| figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 |
+The table below gives the check of the run above.
+
+| check | bench | hand estimate | limit |
 |---|---|---|---|
-| every read correct, 2 and 8 rows | yes | yes (and after 1 ms) | yes |
-| read delay, 2 / 8 rows (ns) | 0.94 / 1.02 | 1.54 / 1.70 | 1.67 / 1.81 |
-| least CLK low width, 2 / 8 rows (ns) | 0.73 / 0.79 | 1.22 / 1.38 | 1.35 / 1.48 |
-| CLK to DOUT into 10 fF, 8 rows (ns) | 0.62 | 1.02 | 1.12 |
-| read energy of one column, 2 / 8 rows (fJ) | 272 / 295 | 216 / 235 | 209 / 228 |
-| sense slice and output stage benches | met | met | met |
+| read delay, 8 rows | 1.022 ns | 0.600 ns | within a factor of 2 |
+| read delay, 8 rows over 2 rows | 80 ps | 61 ps (the added 7.3 fF of bitline) | within a factor of 2 |
+| read energy, 8 rows over 2 rows | 22.6 fJ | 23.7 fJ (7.3 fF times VPWR squared) | within 25 % |
 
 ## 7. Repository
 
