@@ -6,7 +6,7 @@ import pytest
 
 from ovoid_seed import column
 from ovoid_seed.cli import build
-from ovoid_seed.leaves import LEAVES
+from ovoid_seed.leaves import LEAVES, dff_tg
 from ovoid_seed.leaves.periphery import (CLOCK_TRACK, DATA_TRACK, GROUND_SPINE, OUTPUT_TRACK, POWER_SPINE, Q_TRACK,
                                          STBY_TRACK, VL_TRACK, WIDTH)
 from ovoid_seed.pdk.rules import BIT_CELL, rule
@@ -85,7 +85,7 @@ def test_vias_on_a_spine_keep_their_pitch(rows):
     for x in (GROUND_SPINE, POWER_SPINE):
         ys = sorted((r.y0 + r.y1) / 2 for r in rects if r.layer == "VIA" and abs((r.x0 + r.x1) / 2 - x) < 1e-6)
         if x == GROUND_SPINE:
-            ys = sorted(ys + [register.y + 0.165, register.y + register.height - 0.165])
+            ys = sorted(ys + [register.y + dff_tg.GROUND_VIA, register.y + register.height - dff_tg.GROUND_VIA])
         assert ys and all(b - a >= pitch - 1e-9 for a, b in zip(ys, ys[1:])), (x, ys)
 
 

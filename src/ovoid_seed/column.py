@@ -20,8 +20,8 @@ import gdsfactory as gf
 import klayout.db as kdb
 
 from ovoid_seed.leaves import LEAVES, dff_tg, out, sal, sense
-from ovoid_seed.leaves.periphery import (CLOCK_TRACK, DATA_TRACK, GROUND_SPINE, POWER_SPINE, Q_TRACK, RAIL,
-                                         STBY_TRACK, STRAP, VL_TRACK, WIDTH)
+from ovoid_seed.leaves.periphery import (CLOCK_TRACK, DATA_TRACK, GROUND_SPINE, POWER_SPINE, Q_TRACK, STBY_TRACK,
+                                         STRAP, VL_TRACK, WIDTH)
 from ovoid_seed.pdk.devices import via1, via2
 from ovoid_seed.pdk.draw import component
 from ovoid_seed.pdk.geometry import Rect
@@ -95,8 +95,8 @@ def _rails(placement: Placement, net: str) -> list[Rect]:
     rails = [placement.pin(net)] if net in {pin for pin, _, _ in leaf.ports()} else []
     if placement.leaf == REGISTER:
         # the register's VPWR pin is the column's VL, and its top VGND rail is no pin
-        rails = [placement.pin("VGND"), placement.place(Rect("MET1", 0.0, leaf.height() - RAIL, WIDTH, leaf.height()))] \
-            if net == "VGND" else []
+        top_rail = Rect("MET1", 0.0, leaf.height() - dff_tg.RAIL, WIDTH, leaf.height())
+        rails = [placement.pin("VGND"), placement.place(top_rail)] if net == "VGND" else []
     return [rail for rail in rails if rail.x0 == 0.0 and rail.x1 == WIDTH]
 
 
