@@ -8,8 +8,8 @@ PYTHON        := $(VENV)/bin/python
 CONFIGS       := signoff/ovoid_cells.toml
 KIT_REGISTER  := sky130_fd_sc_hd__dfxtp_1
 LEAVES        := ovoid_bit_tg ovoid_bit_pt ovoid_bit_gdi ovoid_dff_tg ovoid_dff_tg_stack ovoid_stack_single ovoid_stack_pair ovoid_sal \
-                 ovoid_sense ovoid_out
-COLUMNS       := ovoid_column_2 ovoid_column_8
+                 ovoid_sense ovoid_out ovoid_dec ovoid_ctrl ovoid_addr ovoid_supply_row ovoid_supply_col ovoid_supply_corner
+ARRAYS        := ovoid_column_2 ovoid_column_8 ovoid_strip_2 ovoid_strip_8 ovoid_array_2x2
 
 # stage timer: prints the wall time of one recipe line
 define timed
@@ -31,7 +31,7 @@ $(VENV)/installed: pyproject.toml
 env: $(VENV)/installed
 
 # ------------------------------------------------------------------ views
-# GDS and LEF of every leaf, GDS of the columns, their netlists from signoff extract, and the register
+# GDS and LEF of every leaf, GDS of the arrays, their netlists from signoff extract, and the register
 # Liberty at every corner with the leaf Verilog, from the project's own ngspice runs;
 # a stamp keeps later targets from building them again
 SOURCES := $(shell find src cells benches -type f -not -name '*.pyc') signoff/ovoid_cells.toml signoff/ovoid_cells.limits.toml
@@ -39,8 +39,8 @@ SOURCES := $(shell find src cells benches -type f -not -name '*.pyc') signoff/ov
 views: build/views.stamp
 
 build/views.stamp: $(VENV)/installed $(SOURCES)
-	$(PYTHON) -m ovoid_seed.cli build --out build $(LEAVES) $(COLUMNS)
-	signoff extract signoff/ovoid_cells.toml $(LEAVES) $(COLUMNS) $(KIT_REGISTER)
+	$(PYTHON) -m ovoid_seed.cli build --out build $(LEAVES) $(ARRAYS)
+	signoff extract signoff/ovoid_cells.toml $(LEAVES) $(ARRAYS) $(KIT_REGISTER)
 	$(PYTHON) -m ovoid_seed.characterise
 	touch $@
 
@@ -82,7 +82,8 @@ test: views
 # signoff/pending, and a row at a count it judged must miss; otherwise it exits 1.
 # CI studies the macro's bit cell, the one that the rule table names; make study
 # studies every candidate and writes the selection report. The read check compares
-# the column read figures of the signoff run with the bitline, so it follows signoff.
+# the column read figures of the signoff run with the bitline, and the decoder check the word
+# line rise of the decoder row bench with the word line's load, so both follow signoff.
 STUDY_CI   := --samples 64 --reference-samples 256 --noise-repeats 4,6
 STUDY_FULL := --samples 1024 --reference-samples 1024 --noise-repeats 8,24
 STANDBY_CI   := 64
@@ -97,7 +98,9 @@ study-ci: views
 	$(PYTHON) -m ovoid_seed.study.standby --samples $(STANDBY_CI) > build/study/standby.txt || status=1; \
 	cat build/study/standby.txt; \
 	$(PYTHON) -m ovoid_seed.characterise.read > build/study/read.txt || status=1; \
-	cat build/study/read.txt; exit $$status
+	cat build/study/read.txt; \
+	$(PYTHON) -m ovoid_seed.characterise.decoder > build/study/decoder.txt || status=1; \
+	cat build/study/decoder.txt; exit $$status
 
 study: views
 	mkdir -p doc/reports build/study/full

@@ -5,7 +5,7 @@ ovoid-seed design review table
 1. Scope
 ========
 
-This table follows every finding of the design review of the architecture (findings R1 to R10), the cases of the second review of the plan (S1 to S4), the findings of the review of the changed plan (R11 to R15), the findings made while building the parts (P1 onwards), and the choice of the bit cell with the review of the plan change that it brought (V1 onwards). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status. A row stays open until the test or run that covers it exists and passes. A row whose test belongs to a later part names that part.
+This table follows every finding of the design review of the architecture (findings R1 to R10), the cases of the second review of the plan (S1 to S4), the findings of the review of the changed plan (R11 to R15), the findings made while building the parts (P1 onwards), the choice of the bit cell with the review of the plan change that it brought (V1 onwards), and the review of the decoder and control slices as drawn (C1 onwards). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status. A row stays open until the test or run that covers it exists and passes. A row whose test belongs to a later part names that part.
 
 2. Findings of the architecture review
 ======================================
@@ -56,8 +56,8 @@ The findings below come from the design review of the architecture. The fixes ar
      - An ADDR change just after the falling CLK edge meets a rising-edge setup check yet lets two rows discharge the bitlines.
      - medium
      - ADDR and REN held by input latches that close at the falling edge, with setup and hold to that edge.
-     - read bench that moves ADDR between rows of opposite data 1 ns after the falling edge, at tt and ss_100C_1v60. Part: control slice and macro.
-     - open
+     - Bench strip_order (benches/strip_order.sp): the extracted ovoid_strip_2 reads two extracted columns of complementary words, and ADDR moves to the row of opposite data 1 ns after the first falling edge. Row strip_order of signoff ovoid_cells is met at tt_025C_1v80 and ss_100C_1v60: the other row's word line stays under 10 % of VPWR until the next falling edge, and both reads load their own row's word. The address latches are ovoid_addr, open while CLK is high.
+     - closed
    * - R7
      - Leakage figures read ngspice's default gmin instead of the devices.
      - medium
@@ -120,8 +120,8 @@ The cases below were found by reading the plan and the specification, without si
      - The clock gate takes REN from a latch that is open while CLK is high, so REN changing just after the rising edge shortens or adds a register clock pulse.
      - high
      - A second latch, fed by the latched REN and open only while CLK is low, drives the clock gate.
-     - read bench with REN changing both ways just after the rising CLK edge. Part: control slice (work order step 5). Pending row review:ren_second_latch.
-     - open
+     - Bench strip_ren (benches/strip_ren.sp) on the extracted ovoid_strip_2, REN moving one edge time after CLK has risen: row strip_ren_whole is met at every corner (the GCLK pulse after REN falls is at most 0.1 ns shorter than CLK's high phase, and REN rising adds no pulse, GCLK under 10 % of VPWR). Row strip_ren, which also bounds how much longer the pulse may be, misses at ss_100C_1v60 (0.149 ns longer) and stands in pending.
+     - closed
 
 4. Findings of the review of the changed plan
 =============================================
@@ -154,7 +154,7 @@ The findings below come from the review of the changed plan, which worked cases 
      - A read latched just before STBY rises keeps its word line up through standby and loads an undefined word at wake.
      - high
      - STBY clears both REN latches, holds every word line low and turns the precharge on.
-     - control-slice bench and the macro's retention bench. Part: control slice (work order step 5). Pending row review:standby_clears_ren.
+     - Bench strip_standby (benches/strip_standby.sp) on the extracted ovoid_strip_2 at ss_100C_1v60: a read latched at the falling edge, STBY 1 ns later, 1 ms of standby and a wake. The word lines stay under 4 mV from 1 ns after STBY and GCLK under 3.4 mV at the first rising edge, while PCH reaches only 0.83 V 1 ns after STBY, so the row misses on that figure (pending row ovoid_cells:spec:strip_standby); the sense slices take STBY into their precharge gate directly. The macro's retention bench is not built (pending row review:standby_clears_ren).
      - open
    * - R14
      - One pending key cannot serve two sample counts, so CI fails on a stale row or the full study's miss is unlisted.
@@ -347,6 +347,54 @@ The findings below were made while drawing the parts.
      - The read benches integrate with the Gear method (134.6 and 135.1 fJ at 10 and 5 ps) and average the energy over the reads after the first.
      - the read check (python -m ovoid_seed.characterise.read): the energy of the 8-row column over the 2-row one against the added bitline capacitance times VPWR squared.
      - closed
+   * - P28
+     - One EQ driver pair in the control slice cannot meet the edge times and the peak EQ current at every size (R17), and section 4.5 places the drivers there.
+     - medium
+     - Each decoder row slice (ovoid_dec) drives its own row's EQ and EQB from one line EV, which the control slice gates by STBY; the two NAND gates of a row take each other's output to order their edges. The address latches are a slice of their own (ovoid_addr), one per bit. The change was reviewed (section 7).
+     - benches dec_row_8 and dec_row_64; rows C1 to C5.
+     - closed
+   * - P29
+     - With the CLK inverter of the control slice at least size, CLKB rose 0.6 ns after CLK fell at ss_100C_1v60 on the extracted strip, and the word line reached 90 % 1.09 ns after the falling edge.
+     - medium
+     - The CLK inverter is 0.84 and 1.68 um (group clock of CTRL_SIZES); the word line then reaches 90 % after 0.45, 0.69 and 0.75 ns at the three corners.
+     - row strip_word of signoff ovoid_cells (stated).
+     - closed
+   * - P30
+     - The word line of 64 extracted bit cells rose from 10 to 90 % in 2.90 ns at ss_n40C_1v60 behind a 1.68 um pfet, and EQ took 5.74 ns to 90 % behind its 1.68 um pfet.
+     - medium
+     - The RWL inverter is 1.68 and 3.36 um, the phase NAND's pfets 0.84 um, the EQ pfet 3.36 um and the EQB pfet 1.68 um (DEC_SIZES): 1.46 ns for the word line and 2.88 ns for EQ.
+     - rows rwl_rise_64 and eq_up_64 (stated), and the decoder check (python -m ovoid_seed.characterise.decoder): 1.462 ns against a hand estimate of 1.325 ns, within a factor of 2.
+     - closed
+   * - P31
+     - Every address latch has its A pad at the same place, so the strip's input lines of three bits lay on one met2 line and joined A0 to A2 (found by reading strip_array.py while drawing ovoid_addr). DRC cannot see it.
+     - high
+     - Each bit comes up on a track of its own and turns onto its pad in met2, the lowest latch on the nearest track, so that no turn crosses a line that goes on up.
+     - LVS of ovoid_strip_8 and bench strip_rows_8 (every address raises its own word line) in signoff ovoid_cells.
+     - closed
+   * - P32
+     - The ties of absent address bits to VPWR put a via on each row's own rail, so two rows sharing a rail had vias 0.30 um apart (via.2, DRC of ovoid_strip_8).
+     - medium
+     - Rows that share a rail share one via on the edge between them.
+     - DRC of ovoid_strip_8.
+     - closed
+   * - P33
+     - The address latch turned over under the control slice brings its nsdm to their shared VGND edge, where the control slice's stopped 0.315 um inside (nsdm.2).
+     - low
+     - The control slice's first row runs its nsdm down to that edge beside its tap.
+     - DRC of ovoid_strip_2 and ovoid_strip_8.
+     - closed
+   * - P34
+     - Two columns abutted side by side joined their VL rails at the shared edge, so their SAL blocks stood in parallel (LVS of ovoid_array_2x2: one net and one device of each kind fewer than the schematic).
+     - medium
+     - The stacked register's supply rail stops m1.2 / 2 inside both side edges, with its mcon pads turned along the rail.
+     - LVS of ovoid_array_2x2.
+     - closed
+   * - P35
+     - The strip's slices share rails only in pairs, so the address latch's and most decoder rows' wells and supplies were not joined to VPWR (LVS of ovoid_strip_2).
+     - medium
+     - The strip draws VGND and VPWR spines on met2 tracks 15 and 17, free in every slice, with one via on each rail.
+     - LVS of ovoid_strip_2, ovoid_strip_8 and ovoid_array_2x2.
+     - closed
 
 6. Choice of the bit cell and the change of plan
 ================================================
@@ -402,7 +450,7 @@ One reviewer, given only the specification's limits and the changed plan, report
      - With a 50 ps EQ fall every bit sinks 80 uA at tt, 25 C, 1.80 V and up to 138 uA at ff, 125 C, 1.98 V, so 64 bits draw 5.1 to 8.9 mA, over the 5 mA budget. A 1 ns fall gives 2.8 mA at the fast corner.
      - high
      - The EQ driver of the control slice sets the EQ fall time and is sized to it, the budget is stated with that fall time, and the peak is measured at the fast corner too.
-     - Part: control slice (work order step 5), pending rows plan:budget:peak_eq_current and review:eq_fall_and_peak.
+     - Benches dec_row_8 and dec_row_64 (the extracted decoder row on 8 and 64 extracted bit cells): one row's EQ driver sinks at most 151 and 202 uA at tt_025C_1v80 (rows eq_peak_8 and eq_peak_64, stated), so eight rows of 8 give about 1.2 mA. The fast corner is not run (pending rows plan:budget:peak_eq_current and review:eq_fall_and_peak).
      - open
    * - V2
      - On the stand-in, 8 of 12 samples decided the other way with a 2 ns EQ fall than with 50 ps, so the bit would depend on the driver, the array and the bit's place on the line.
@@ -432,7 +480,7 @@ One reviewer, given only the specification's limits and the changed plan, report
      - The order of the EQ and EQB edges is not stated. If they overlap, each bit draws about 28 uA, 1.8 mA over 64 bits, and the skew at the far end of the line is not held.
      - medium
      - EQB rises no later than EQ falls, with a least skew at the farthest bit stated for the control slice. A lag of 0.5 ns of EQB changed none of the reviewer's 12 decisions at tt.
-     - Part: control slice, pending row review:eq_eqb_order.
+     - Bench dec_row_64, rows eq_order_up_64 and eq_order_down_64 (stated, bound 0): at the farthest bit EQB falls 0.36 to 0.43 ns before EQ is at 90 %, and EQ falls 0.29 to 0.40 ns before EQB is back at 90 %. Not met (findings C1 and C2, pending row review:eq_eqb_order).
      - open
    * - V7
      - The plan kept the fraction of 0.22 ones for a 2x pull-down in section 7.3, while section 7.5 gave 0.2 sigma for the transmission-gate cell without a run.
@@ -450,5 +498,51 @@ One reviewer, given only the specification's limits and the changed plan, report
      - EQ is now the array's ground: it must be low in standby and from power-up, an EQ glitch lifts the low node, a runt EVAL starts a partial evaluation, the evaluation energy must count the EQ source, and some wording of the plan still describes the old cell.
      - medium
      - The energy counts the EQ and EQB sources (P21), and the wording is changed (plan change above). EQ held low by STBY and from power-up, and a glitch bench, go with the control slice.
-     - tests/test_evaluation.py for the energy; pending row review:eq_low_in_standby for the rest.
+     - tests/test_evaluation.py for the energy. The control slice gates EVAL by STBY before both drivers of every row (cells/ovoid_ctrl.spice, logic check of ovoid_ctrl). Power-good, power-up and glitch benches: pending row review:eq_low_in_standby.
+     - open
+
+7. Review of the decoder and control slices
+===========================================
+
+One reviewer, given only the requirements, the plan and the change of row P28 with the hand-written schematics, worked cases through them with ngspice runs of the schematics on row lines of assumed resistance and capacitance (5 ohm and 1.1 fF a column) and reported the findings below, each with its runs. The reviewer also found holding: the GCLK pulse stays whole when REN falls after a latched read, and REN moving while CLK is low gives no GCLK or RE glitch, at tt, ss_n40C_1v60 and ff_n40C_1v95 with CLK edges of 50 ps to 1 ns; EQ and EQB have one steady state for each value of EV; STBY clears the latches, RE and the word lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 22 6
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - C1
+     - EQB falls before EQ reaches 90 % at the farthest bit: the EQB NAND trips on EQ at the driver near mid-rail. At 64 columns EQ at the farthest bit is at 56 to 74 % when EQB falls there, at every corner run, and the last bit's low node is at 0.80 to 0.99 V when the equaliser turns on.
+     - high
+     - Return EQ from the row's far end through a stage with a high trip point, which needs a track in the bit cell's row.
+     - dec_row_64, row eq_order_up_64 (stated): -0.43 ns at ss_n40C_1v60 on the extracted row. Pending row review:eq_eqb_order.
+     - open
+   * - C2
+     - EQ falls before EQB has risen at the farthest bit, mirrored: at 64 columns EQB is at 58 to 69 % when EQ starts to fall, and reaches 90 % only after EQ is below half VPWR at tt and ss_n40C_1v60.
+     - high
+     - As C1, with EQB returned to the EQ NAND.
+     - dec_row_64, row eq_order_down_64 (stated): -0.40 ns at ss_n40C_1v60. Pending row review:eq_eqb_order.
+     - open
+   * - C3
+     - The precharge is released by a fixed delay after RN, not by the register clock: with 8 columns of load PCH crosses half VPWR only 0.17 to 0.43 ns after GCLK, and with 64 columns 0.32 to 0.59 ns before it.
+     - medium
+     - Release PCH from the far end of the GCLK line through a delay matched to the register's master latch.
+     - the macro's read bench at the fast corner, pending row review:pch_after_capture. The array's read bench (array_read) reads both rows correctly at the three corners of ovoid_cells.
+     - open
+   * - C4
+     - EVAL is gated by STBY but by no power-good condition, which section 3.3 asks for.
+     - low
+     - A power-good gate, or the plan changed.
+     - pending row review:eq_low_in_standby.
+     - open
+   * - C5
+     - Sections 3.3 and 4.5 still place the EQ drivers in the control slice; the macro's peak EQ current is the number of rows times one row's.
+     - low
+     - Row P28 records the change, and the peak is stated per row (eq_peak_8, eq_peak_64); the plan's text is the specification's and is not edited here.
+     - rows eq_peak_8 and eq_peak_64 of signoff ovoid_cells.
      - open

@@ -212,10 +212,8 @@ def _leaf_cell(name: str) -> gf.Component:
     return component(name, leaf.rects(), leaf.ports())
 
 
-def build(rows: int) -> gf.Component:
-    """The column as a gdsfactory component holding its leaves as references."""
-    placements = plan(rows)
-    name = NAMES[rows]
+def compose(name: str, placements: list[Placement], rects: list[Rect], pins: dict[str, Rect]) -> gf.Component:
+    """A component of the placed leaves as references, with the joins drawn over them and labelled pins."""
     existing = gf.kcl.layout.cell(name)
     if existing is not None:
         gf.kcl.delete_cell(existing.cell_index())
@@ -228,7 +226,6 @@ def build(rows: int) -> gf.Component:
         else:
             reference.trans = kdb.Trans(0, round(placement.y / dbu))
 
-    rects, pins = joins(rows)
     by_layer: dict[str, kdb.Region] = {}
     for rect in rects:
         by_layer.setdefault(rect.layer, kdb.Region()).insert(
@@ -243,3 +240,9 @@ def build(rows: int) -> gf.Component:
         cell.add_label(pin, position=position, layer=getattr(LAYER, pin_layer))
         cell.add_label(pin, position=position, layer=getattr(LAYER, label_layer))
     return cell
+
+
+def build(rows: int) -> gf.Component:
+    """The column as a gdsfactory component holding its leaves as references."""
+    rects, pins = joins(rows)
+    return compose(NAMES[rows], plan(rows), rects, pins)

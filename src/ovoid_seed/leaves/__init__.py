@@ -9,7 +9,7 @@ from collections.abc import Callable
 from dataclasses import dataclass
 from types import ModuleType
 
-from ovoid_seed.leaves import bit_gdi, bit_pt, bit_tg, dff_tg, out, sal, sense, stack
+from ovoid_seed.leaves import addr, bit_gdi, bit_pt, bit_tg, ctrl, dec, dff_tg, out, sal, sense, stack, supply
 from ovoid_seed.pdk.geometry import Rect
 
 
@@ -51,6 +51,11 @@ def _slice(cell: ModuleType, directions: dict[str, str]) -> Leaf:
                 lambda: list(cell.build()[1]), directions)
 
 
+def _supply(kind: str) -> Leaf:
+    return Leaf(supply.NAMES[kind], supply.SIZES[kind][0], lambda: supply.SIZES[kind][1],
+                lambda: list(supply.build(kind)[0]), lambda: list(supply.build(kind)[1]), {})
+
+
 LEAVES = {leaf.name: leaf for leaf in (
     _bit(bit_tg),
     _bit(bit_pt),
@@ -62,4 +67,12 @@ LEAVES = {leaf.name: leaf for leaf in (
     _sal(),
     _slice(sense, {"BL": "INPUT", "BLB": "INPUT", "PCH": "INPUT", "STBY": "INPUT", "D": "OUTPUT"}),
     _slice(out, {"A": "INPUT", "STBY": "INPUT", "DOUT": "OUTPUT"}),
+    _slice(dec, {**{f"S{bit}": "INPUT" for bit in range(6)}, "RE": "INPUT", "EV": "INPUT", "RWL": "OUTPUT",
+                 "EQ": "OUTPUT", "EQB": "OUTPUT"}),
+    _slice(ctrl, {"CLK": "INPUT", "REN": "INPUT", "STBY": "INPUT", "EVAL": "INPUT", "GCLK": "OUTPUT", "RE": "OUTPUT",
+                  "PCH": "OUTPUT", "EV": "OUTPUT"}),
+    _slice(addr, {"CLK": "INPUT", "A": "INPUT", "AT": "OUTPUT", "AF": "OUTPUT"}),
+    _supply("row"),
+    _supply("col"),
+    _supply("corner"),
 )}

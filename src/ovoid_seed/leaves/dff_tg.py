@@ -278,11 +278,16 @@ def build(stacked: bool) -> tuple[tuple[Rect, ...], tuple, float]:
     y_rail = pull_up.diff[3] + SHIFT + 0.15
     clock, places = _clock_row(stacked, y_rail)
     rects += clock
-    rects.append(Rect("MET1", 0.0, y_rail, WIDTH, y_rail + RAIL))
+    # The stacked register's supply rail is its column's VL, so it stops m1.2 / 2 inside both
+    # side edges, where the next column's VL rail would otherwise join it, and its mcons turn
+    # their long pads along the rail's height.
+    inset = rule("m1.2") / 2 if stacked else 0.0
+    supply_rail = Rect("MET1", inset, y_rail, WIDTH - inset, y_rail + RAIL)
+    rects.append(supply_rail)
     y_power = pull_up.contacts[3]
     for x, dy in ((EDGE_LI, 0.0), (WIDTH - EDGE_LI, SHIFT)):
         rects.append(Rect("LI", x - 0.085, y_power + dy - 0.085, x + 0.085, y_rail + RAIL / 2 + 0.085))
-        rects += mcon(x, y_rail + RAIL / 2)
+        rects += mcon(x, y_rail + RAIL / 2, met1_vertical=stacked)
     y_top = places["top_rail"]
     height = y_top + RAIL
     rects.append(Rect("MET1", 0.0, y_top, WIDTH, height))
@@ -332,7 +337,7 @@ def build(stacked: bool) -> tuple[tuple[Rect, ...], tuple, float]:
         ("CLK",  "MET1", box("MET1", x_clk, y_clk, 0.29, 0.30)),
         ("D",    "MET1", box("MET1", COLUMN, y_d, 0.29, 0.30)),
         ("Q",    "MET1", box("MET1", WIDTH - SPINE_M2, y_q, 0.29, 0.30)),
-        ("VPWR", "MET1", Rect("MET1", 0.0, y_rail, WIDTH, y_rail + RAIL)),
+        ("VPWR", "MET1", supply_rail),
         ("VGND", "MET1", Rect("MET1", 0.0, 0.0, WIDTH, RAIL)),
         ("VPB",  "MET1", box("MET1", 0.675, y_ntap, 0.29, 0.30)),
     ]

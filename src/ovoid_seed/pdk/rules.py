@@ -268,3 +268,49 @@ OUT_SIZES = {
                 "a pfet of two fingers of 0.84 um over a 0.84 um nfet, so that DOUT rises and falls alike into "
                 "10 fF"),
 }
+
+# ------------------------------------------------------------------ decoder, control and address slice sizes
+# (device group, nfet width, pfet width, length, reason). Logic that drives only
+# gates inside its slice is at least size; the drivers of the row and strip lines
+# are sized for 64 columns or 64 rows of load.
+DEC_SIZES = {
+    "select":   (0.42, 0.42, 0.15, "least size; the two NAND3 gates of the address and their NOR drive one gate each"),
+    "phase":    (0.84, 0.84, 0.15,
+                 "the NAND of SEL and RE at twice the least width, so that it moves the RWL inverter's 5 um of "
+                 "gate quickly both ways: the word line rises through its nfets and falls through its pfets"),
+    "word":     (1.68, 3.36, 0.15,
+                 "the RWL inverter, an nfet of two and a pfet of four fingers of 0.84 um. With the pfet at 1.68 um "
+                 "the word line of 64 extracted bit cells rose from 10 to 90 % in 2.90 ns at ss_n40C_1v60 "
+                 "(dec_row_64 in signoff ovoid_cells), about half of the 5 ns low phase of the 100 MHz read cycle"),
+    "eval":     (0.42, 0.42, 0.15, "least size; the inverter of EV"),
+    "eq":       (0.84, 3.36, 0.15,
+                 "the EQ NAND: series nfets of 0.84 um sink the row's discharge when EQ falls and so set the peak "
+                 "EQ current of the row (145 uA for 8 extracted bit cells at tt_025C_1v80, dec_row_8); the EVB "
+                 "pfet of four fingers of 0.84 um raises EQ with the low nodes of every bit of the row, which "
+                 "took 5.74 ns to 90 % at 64 columns at ss_n40C_1v60 with two fingers (dec_row_64); the EQB pfet "
+                 "is at least size and only holds EQ"),
+    "eqb":      (0.84, 1.68, 0.15,
+                 "the EQB NAND: its EV pfet of two fingers of 0.84 um raises EQB into the equaliser gates of the "
+                 "row before EQ may fall; the EQ pfet is at least size and only holds EQB"),
+}
+
+CTRL_SIZES = {
+    "input":    (0.42, 0.42, 0.15, "least size; the inverters of REN and STBY and the delay of RN"),
+    "clock":    (0.84, 1.68, 0.15,
+                 "the CLK inverter, a pfet of two fingers of 0.84 um: CLKB drives the gates of both REN latches "
+                 "and the read-phase NAND3 across the slice, and at least size it rose 0.6 ns after CLK fell at "
+                 "ss_100C_1v60 (extracted ovoid_strip_2), which held the word line back by as much"),
+    "latch":    (0.42, 0.42, 0.15, "least size; both REN latches with their NOR clear and feedback gates"),
+    "gate":     (0.84, 0.42, 0.15, "the NAND gates of the clock gate, the read phase, the precharge and EV, "
+                 "series nfets at twice the least width"),
+    "driver":   (0.84, 1.68, 0.15,
+                 "the inverters that drive GCLK to the registers, RE and EV up the strip to 64 rows and PCH to "
+                 "the sense slices, a pfet of two fingers of 0.84 um"),
+}
+
+ADDR_SIZES = {
+    "latch":    (0.42, 0.42, 0.15, "least size; the clock inverter, the transmission gates and the storage inverters"),
+    "driver":   (0.42, 0.84, 0.15,
+                 "the inverters that drive the true and complement lines up the strip, each into the NAND3 inputs "
+                 "of the rows that take that line"),
+}

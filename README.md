@@ -17,7 +17,7 @@ The project needs the sign-off command `signoff`. `make test` runs `signoff run`
 
 ## 2. Cells
 
-The table below lists the leaves drawn so far. Each has a hand-written schematic in `cells/`, a generator in `src/ovoid_seed/leaves/`, and a LEF under `views/lef/` that must equal the rebuilt one. The columns of section 6 are built from them.
+The table below lists the leaves drawn so far. Each has a hand-written schematic in `cells/`, a generator in `src/ovoid_seed/leaves/`, and a LEF under `views/lef/` that must equal the rebuilt one. The columns of section 6 and the strips and array of section 7 are built from them; a driver drawn as fingers counts once.
 
 | cell | function | size (um) | devices |
 |---|---|---|---|
@@ -31,6 +31,10 @@ The table below lists the leaves drawn so far. Each has a hand-written schematic
 | ovoid_sal | SAL block of one column: STBY pfet from VPWR to VL and a chain of one nfet with gate and drain at VPWR, ports STBY VL VPWR VGND | 5.52 x 2.38 | 2 (the pfet as two fingers) |
 | ovoid_sense | precharge and sense slice of one column: precharge and equaliser, cross-coupled restore pfets, a NAND keeper latch and the output NOR, ports BL BLB PCH STBY D VPWR VGND | 5.52 x 4.08 | 21 |
 | ovoid_out | output stage of one column: NAND of A and the inverse of STBY, and an inverter that drives DOUT, ports A STBY DOUT VPWR VGND | 5.52 x 2.72 | 8 (the output pfet as two fingers) |
+| ovoid_dec | decoder row slice: two NAND3 and a NOR of the select inputs, a NAND with RE and the RWL inverter, and the row's EQ and EQB drivers, ports S0 to S5 RE EV RWL EQ EQB VPWR VGND | 14.72 x 5.10 | 32 |
+| ovoid_ctrl | control slice: both REN latches with their clear, the clock gate, the read phase RE, the precharge PCH and the EVAL gate EV, ports CLK REN STBY EVAL GCLK RE PCH EV VPWR VGND | 14.72 x 20.10 | 56 |
+| ovoid_addr | address input latch of one bit, open while CLK is high, with drivers of the true and complement lines, ports CLK A AT AF VPWR VGND | 14.72 x 2.04 | 14 |
+| ovoid_supply_row, ovoid_supply_col, ovoid_supply_corner | supply slices with a substrate tap, an n-well tap and met2 spines, ports VPWR VGND | 1.84 x 5.10, 5.52 x 1.36, 1.84 x 1.36 | none |
 
 Three bit cells were drawn at equal area in the three styles of the reference paper (Leakage Power Reduction and Analysis of CMOS Sequential Circuits, section 3), and the candidate selection chose ovoid_bit_gdi for the macro. The rule table names it (`BIT_CELL`). The transmission-gate cell holds two inverters, each driving its node through a transmission gate whose gates are tied on, an equaliser between Q and QB, and one read stack per node (Q drives BLB, QB drives BL). Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8, each at least 0.42 um wide. The inverters are drawn at twice the least length, and the equaliser nfet at 0.80 um. Device sizes, the EVAL width and their reasons are in the rule table, `src/ovoid_seed/pdk/rules.py`.
 
@@ -255,19 +259,73 @@ The table below gives the check of the run above.
 | read delay, 8 rows over 2 rows | 80 ps | 61 ps (the added 7.3 fF of bitline) | within a factor of 2 |
 | read energy, 8 rows over 2 rows | 22.6 fJ | 23.7 fJ (7.3 fF times VPWR squared) | within 25 % |
 
-## 7. Repository
+## 7. Decoder, control and supply slices
+
+The strip left of the array stacks, from the bottom, one address latch a bit (ovoid_addr), the control slice (ovoid_ctrl) beside the column periphery, and one decoder row (ovoid_dec) beside each bit row, turned like it. All three share a width of 14.72 um and keep the met2 tracks below free, so that the strip draws its vertical lines through every slice (`src/ovoid_seed/leaves/strip.py`, `src/ovoid_seed/strip_array.py`). A slice takes a line through a met1 stub across its tracks, and the strip places the via: a decoder row takes the true line of a bit where its row number has a one and the complement where it has a zero, and ties the select inputs of absent bits to VPWR, so one slice serves up to 64 rows.
+
+| track (x, um) | line | from, to |
+|---|---|---|
+| 0.23 to 5.29 | A0, A0B to A5, A5B | each address latch up through the control slice and every decoder row |
+| 5.75 | RE | control slice up to every decoder row |
+| 6.21 | EV | control slice up to every decoder row |
+| 6.67 | CLK | strip's bottom edge up through the latches to the control slice |
+| 7.13, 8.05 | VGND, VPWR | spines over the whole strip, with a via on every rail |
+| 7.59, 8.51, 9.43 | REN, STBY, EVAL | strip's bottom edge up to the control slice |
+| 9.89 and up | A of each bit | strip's bottom edge up to its latch |
+
+The control slice holds the first REN latch (open while CLK is high), the second REN latch (open while CLK is low) that feeds the clock gate GCLK = CLK and Q2, an asynchronous clear of both by STBY, the read phase RE (CLK low, latched REN high, STBY low), the precharge PCH, which falls with RE's rise and rises two inverter delays after RE falls, and EV, EVAL gated by STBY. Its GCLK meets the columns' met3 clock line, PCH the sense slices' PCH line and STBY the output stages' STBY line by abutment. Each decoder row ANDs its six select inputs with RE into the word line, and drives its own row's EQ and EQB from EV through two NAND gates that take each other's output, so the EQ drivers are split by rows at every size (design review row P28). Supply slices close the bit rows at both ends (ovoid_supply_row, 1.84 x 5.10 um), the columns at their top (ovoid_supply_col, 5.52 x 1.36 um) and the corners (ovoid_supply_corner), with a substrate tap, an n-well tap and met2 spines that join the rails. Sizes and their reasons are DEC_SIZES, CTRL_SIZES and ADDR_SIZES of the rule table.
+
+The slices are signed off in `signoff/ovoid_cells.toml`, with Verilog models for the logic check (cells/ovoid_dec.v, ovoid_ctrl.v, ovoid_addr.v), and so are three arrays: the strips ovoid_strip_2 and ovoid_strip_8, and ovoid_array_2x2, the strip of two rows beside two columns with supply slices at the bit rows' ends, the columns' tops and both top corners. The logic check of ovoid_dec cannot run, because signoff's deck names its output EQ as v(eq), which ngspice reads as an operator (pending row ovoid_cells:logic:ovoid_dec/*).
+
+The benches below run on the extracted cells at every corner of `signoff/ovoid_cells.toml`, apart from strip_order (tt_025C_1v80 and ss_100C_1v60) and strip_standby (ss_100C_1v60), as the specification names them.
+
+| bench | cell | figures |
+|---|---|---|
+| benches/dec_row_8.sp, dec_row_64.sp | ovoid_dec | the decoder row on 8 and 64 extracted bit cells, its row lines stepping 3.0 ohm a bit pitch (`benches/dec_row_N.inc`, written by `python -m ovoid_seed.characterise.row_bench`): the far word line's rise from 10 to 90 % and its delay from RE, EV to the far EQ at 90 % and at 10 %, the order of EQ and EQB at the far bit, the peak current that the EQ driver sinks |
+| benches/strip_order.sp | ovoid_strip_2 | two columns read through the strip, ADDR moved to the row of opposite data 1 ns after the falling edge: ok (the other word line stays low until the next read, both reads load their own row), word_ns |
+| benches/strip_ren.sp | ovoid_strip_2 | REN falling just after a rising edge that follows a read, and rising just after one that does not: ok (GCLK pulse within 0.1 ns of CLK's high phase either way, no second pulse), whole (no more than 0.1 ns shorter) |
+| benches/strip_standby.sp | ovoid_strip_2 | a read latched, STBY 1 ns later, 1 ms of standby and a wake: ok (word lines low, PCH high, no GCLK edge at the first rising edge) |
+| benches/strip_rows_8.sp | ovoid_strip_8 | ok: every address raises its own word line and no other |
+| benches/array_read.sp | ovoid_array_2x2 | ok: both rows read through the array's own control, decoder and clock gate; clk_out_ns, the rising CLK edge to DOUT into 10 fF |
+
+The table below gives the figures of the signoff run of this issue's last sizes (`signoff run signoff/ovoid_cells.toml` on 8 cores in this checkout, 8 min 2 s), which CI runs the same way. A peak EQ current of the 8 x 8 macro is eight times the row of 8, because every row's EQ falls with EV.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 |
+|---|---|---|---|
+| word line rise, 64 columns (ns) | 0.82 | 1.12 | 1.46 |
+| RE to the far word line, 64 columns (ns) | 0.49 | 0.70 | 0.88 |
+| EV to EQ at 90 %, 64 columns (ns) | 1.70 | 2.37 | 2.88 |
+| EV to EQ at 10 %, 64 nominal cells (ns) | 5.63 | 5.94 | 4.38 |
+| EQB falling before EQ is at 90 %, 64 columns (ns) | 0.36 | 0.38 | 0.43 |
+| EQ falling before EQB is back at 90 %, 64 columns (ns) | 0.29 | 0.29 | 0.40 |
+| peak EQ current of one row, 8 / 64 columns (uA) | 151 / 202 | 78 / 111 | 97 / 140 |
+| falling CLK edge to the word line at 90 %, strip of 2 rows (ns) | 0.45 | 0.69 | 0.75 |
+| ADDR moved 1 ns after the falling edge | met | met | not run |
+| REN just after the rising edge: pulse whole, no extra pulse | met | met | met |
+| GCLK pulse within 0.1 ns of CLK's high phase | met | 0.149 ns longer | met |
+| standby: word lines and GCLK low | not run | met | not run |
+| standby: PCH above 90 % 1 ns after STBY | not run | 0.83 V | not run |
+| every address of 8 rows raises its own word line | met | met | met |
+| both rows of the 2 x 2 array read correctly | met | met | met |
+| CLK to DOUT of the 2 x 2 array into 10 fF (ns) | 0.72 | 1.20 | 1.28 |
+
+The cells of these row benches have no mismatch, so after EV falls they hold both nodes near the trip point and draw current through EQ to the end, and EQ falls slowly to 10 %; the fall with mismatch belongs to the row bias bench of the bit rows. The order of EQ and EQB at the far bit is not met, because each NAND of the interlock trips on the other line at the driver near mid-rail (design review rows C1 and C2, pending row review:eq_eqb_order). The clock-to-output figure of the array runs through the clock gate and misses the macro's budget of 1 ns at both slow corners (pending row plan:budget:clock_to_output).
+
+`python -m ovoid_seed.characterise.decoder` checks the word line rise of dec_row_64 at ss_n40C_1v60 against C times the integral of dV / I(V) from 10 to 90 % of VPWR, with C the word line capacitance of 64 bit cells from a ramp on one extracted cell (2.71 fF each) and I(V) the RWL pfet alone at full gate drive, plus 0.9 R C of the line. The two must agree within a factor of 2, with keyed misses as the studies have them, and the report states every decoder figure at its worst corner. In the run above the bench gave 1.462 ns against 1.325 ns.
+
+## 8. Repository
 
 The repository is laid out as follows.
 
 | path | content |
 |---|---|
 | src/ovoid_seed/pdk/ | layer map read from the kit, cross-sections, rule table, device, contact and via generators |
-| src/ovoid_seed/leaves/ | leaf generators, the frame of the periphery slices and the mirror check |
-| src/ovoid_seed/column.py | tiling plan and layout of the columns |
+| src/ovoid_seed/leaves/ | leaf generators, the frames of the periphery slices and of the strip, and the mirror check |
+| src/ovoid_seed/column.py, strip_array.py, array.py | tiling plans and layouts of the columns, the strips and the 2 x 2 array |
 | src/ovoid_seed/views/ | LEF, Liberty and Verilog writers |
-| src/ovoid_seed/characterise/ | benches and measurements of clocked cells, the kit Liberty reader, the comparison with dfxtp_1 and the read check of the columns |
+| src/ovoid_seed/characterise/ | benches and measurements of clocked cells, the kit Liberty reader, the comparison with dfxtp_1, the read check of the columns, the decoder check and the writer of the row benches' bit rows |
 | src/ovoid_seed/study/ | ngspice runner, the equaliser sizing study, the evaluation study, the Monte Carlo study with its figures and keyed misses, the candidate selection, the standby study and the puf_offset bench command |
-| cells/ | hand-written leaf and column schematics and leaf Verilog models |
+| cells/ | hand-written leaf and array schematics and leaf Verilog models |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | views/ | committed LEF of the leaves, Liberty of the registers, leaf Verilog with specify blocks |
@@ -276,6 +334,6 @@ The repository is laid out as follows.
 
 `make commit-views` copies freshly built views over the committed ones.
 
-## 8. What CI runs
+## 9. What CI runs
 
-CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples, the standby study with 64 DRV samples a corner (section 5), and the read check of the columns (section 6). The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
+CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples, the standby study with 64 DRV samples a corner (section 5), the read check of the columns (section 6) and the decoder check (section 7). The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
