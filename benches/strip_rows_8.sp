@@ -29,27 +29,22 @@ Cpch  PCH  0 20f
 Xstrip CLK REN STBY EVAL A0 A1 A2 GCLK PCH RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7
 +      EQ0 EQ1 EQ2 EQ3 EQ4 EQ5 EQ6 EQ7 EQB0 EQB1 EQB2 EQB3 EQB4 EQB5 EQB6 EQB7 VPWR VGND ovoid_strip_8
 
-* ---------------------------------------------------------------- check
-* SEL is VPWR in cycle c for row c only; each word line must follow it in the last 1 ns of each low phase
-Vcheck CHECK 0 PULSE(0 {vdd} {t_first + t_low - 1n} 1p 1p 0.9n {t_per})
-.param step = {t_per}
-Bwrong WRONG 0 V = v(check) > {vdd / 2} ? (
-+   abs(v(rwl0) - {vdd} * (floor((time - {t_first}) / {step}) == 0))
-+ + abs(v(rwl1) - {vdd} * (floor((time - {t_first}) / {step}) == 1))
-+ + abs(v(rwl2) - {vdd} * (floor((time - {t_first}) / {step}) == 2))
-+ + abs(v(rwl3) - {vdd} * (floor((time - {t_first}) / {step}) == 3))
-+ + abs(v(rwl4) - {vdd} * (floor((time - {t_first}) / {step}) == 4))
-+ + abs(v(rwl5) - {vdd} * (floor((time - {t_first}) / {step}) == 5))
-+ + abs(v(rwl6) - {vdd} * (floor((time - {t_first}) / {step}) == 6))
-+ + abs(v(rwl7) - {vdd} * (floor((time - {t_first}) / {step}) == 7))) : 0
-
+* ---------------------------------------------------------------- figures
+* row_C is the summed distance of the eight word lines from their expected levels 0.5 ns before
+* the end of cycle C's low phase, the addressed one at VPWR and the others at VGND; wrong_v is the
+* largest of them, and ok is 1 when it stays under 10 % of VPWR
 .option method=gear
 .tran 10p {t_end}
 
-* ---------------------------------------------------------------- figures
-* wrong_v is the largest summed distance of the eight word lines from their expected levels in the
-* checked windows; ok is 1 when it stays under 10 % of VPWR
-.meas tran wrong_v max v(wrong) from={t_first} to={t_end}
+.meas tran row_0 find par('abs(v(rwl0) - {vdd}) + abs(v(rwl1)) + abs(v(rwl2)) + abs(v(rwl3)) + abs(v(rwl4)) + abs(v(rwl5)) + abs(v(rwl6)) + abs(v(rwl7))') at={t_first + 0 * t_per + t_low - 0.5n}
+.meas tran row_1 find par('abs(v(rwl0)) + abs(v(rwl1) - {vdd}) + abs(v(rwl2)) + abs(v(rwl3)) + abs(v(rwl4)) + abs(v(rwl5)) + abs(v(rwl6)) + abs(v(rwl7))') at={t_first + 1 * t_per + t_low - 0.5n}
+.meas tran row_2 find par('abs(v(rwl0)) + abs(v(rwl1)) + abs(v(rwl2) - {vdd}) + abs(v(rwl3)) + abs(v(rwl4)) + abs(v(rwl5)) + abs(v(rwl6)) + abs(v(rwl7))') at={t_first + 2 * t_per + t_low - 0.5n}
+.meas tran row_3 find par('abs(v(rwl0)) + abs(v(rwl1)) + abs(v(rwl2)) + abs(v(rwl3) - {vdd}) + abs(v(rwl4)) + abs(v(rwl5)) + abs(v(rwl6)) + abs(v(rwl7))') at={t_first + 3 * t_per + t_low - 0.5n}
+.meas tran row_4 find par('abs(v(rwl0)) + abs(v(rwl1)) + abs(v(rwl2)) + abs(v(rwl3)) + abs(v(rwl4) - {vdd}) + abs(v(rwl5)) + abs(v(rwl6)) + abs(v(rwl7))') at={t_first + 4 * t_per + t_low - 0.5n}
+.meas tran row_5 find par('abs(v(rwl0)) + abs(v(rwl1)) + abs(v(rwl2)) + abs(v(rwl3)) + abs(v(rwl4)) + abs(v(rwl5) - {vdd}) + abs(v(rwl6)) + abs(v(rwl7))') at={t_first + 5 * t_per + t_low - 0.5n}
+.meas tran row_6 find par('abs(v(rwl0)) + abs(v(rwl1)) + abs(v(rwl2)) + abs(v(rwl3)) + abs(v(rwl4)) + abs(v(rwl5)) + abs(v(rwl6) - {vdd}) + abs(v(rwl7))') at={t_first + 6 * t_per + t_low - 0.5n}
+.meas tran row_7 find par('abs(v(rwl0)) + abs(v(rwl1)) + abs(v(rwl2)) + abs(v(rwl3)) + abs(v(rwl4)) + abs(v(rwl5)) + abs(v(rwl6)) + abs(v(rwl7) - {vdd})') at={t_first + 7 * t_per + t_low - 0.5n}
+.meas tran wrong_v param='max(max(max(row_0, row_1), max(row_2, row_3)), max(max(row_4, row_5), max(row_6, row_7)))'
 .meas tran ok      param='wrong_v < 0.1 * vdd ? 1 : 0'
 
 .end

@@ -21,10 +21,9 @@ import gdsfactory as gf
 import klayout.db as kdb
 
 from ovoid_seed import column, strip_array
-from ovoid_seed.column import _centre, _leaf_cell
+from ovoid_seed.column import _leaf_cell, label
 from ovoid_seed.leaves import LEAVES, addr, supply
 from ovoid_seed.pdk.geometry import Rect
-from ovoid_seed.pdk.layers import LAYER
 
 ROWS, COLUMNS = 2, 2
 NAME = "ovoid_array_2x2"
@@ -112,11 +111,5 @@ def build() -> gf.Component:
             reference.trans = kdb.Trans(kdb.Trans.M0, round(part.x / dbu), round((part.y + part.height) / dbu))
         else:
             reference.trans = kdb.Trans(round(part.x / dbu), round(part.y / dbu))
-    for pin, rect in pins().items():
-        pin_layer, label_layer = f"{rect.layer}_PIN", f"{rect.layer}_LABEL"
-        cell.add_polygon([(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1)],
-                         layer=getattr(LAYER, pin_layer))
-        position = _centre(rect)
-        cell.add_label(pin, position=position, layer=getattr(LAYER, pin_layer))
-        cell.add_label(pin, position=position, layer=getattr(LAYER, label_layer))
+    label(cell, pins())
     return cell

@@ -80,9 +80,14 @@ def plan(rows: int) -> list[Placement]:
     return placements
 
 
-def height(rows: int) -> float:
-    last = plan(rows)[-1]
+def top(placements: list[Placement]) -> float:
+    """Top edge of a stack of placements, the last of which is the highest."""
+    last = placements[-1]
     return round(last.y + last.height, 6)
+
+
+def height(rows: int) -> float:
+    return top(plan(rows))
 
 
 def _find(placements: list[Placement], leaf: str) -> Placement:
@@ -232,6 +237,12 @@ def compose(name: str, placements: list[Placement], rects: list[Rect], pins: dic
             kdb.Box(round(rect.x0 / dbu), round(rect.y0 / dbu), round(rect.x1 / dbu), round(rect.y1 / dbu)))
     for layer, region in by_layer.items():
         cell.add_polygon(region.merged(), layer=getattr(LAYER, layer))
+    label(cell, pins)
+    return cell
+
+
+def label(cell: gf.Component, pins: dict[str, Rect]) -> None:
+    """Each pin's shape on its layer's pin purpose, with its name on the pin and label purposes."""
     for pin, rect in pins.items():
         pin_layer, label_layer = f"{rect.layer}_PIN", f"{rect.layer}_LABEL"
         cell.add_polygon([(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1)],
@@ -239,7 +250,6 @@ def compose(name: str, placements: list[Placement], rects: list[Rect], pins: dic
         position = _centre(rect)
         cell.add_label(pin, position=position, layer=getattr(LAYER, pin_layer))
         cell.add_label(pin, position=position, layer=getattr(LAYER, label_layer))
-    return cell
 
 
 def build(rows: int) -> gf.Component:

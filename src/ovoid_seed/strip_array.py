@@ -21,7 +21,7 @@ import math
 
 import gdsfactory as gf
 
-from ovoid_seed.column import ColumnError, Placement, _centre, compose
+from ovoid_seed.column import ColumnError, Placement, _centre, compose, top
 from ovoid_seed.leaves import LEAVES, addr, ctrl, dec
 from ovoid_seed.leaves.strip import ADDRESS_TRACKS, BITS, CLOCK_TRACK, EV_TRACK, RE_TRACK, STRAP, track
 from ovoid_seed.pdk.devices import via1
@@ -64,16 +64,15 @@ def plan(rows: int) -> list[Placement]:
 
 
 def height(rows: int) -> float:
-    last = plan(rows)[-1]
-    return round(last.y + last.height, 6)
+    return top(plan(rows))
 
 
-def _rail_via(placement: Placement, net: str, top: float) -> float:
+def _rail_via(placement: Placement, net: str, strip_top: float) -> float:
     """y of the via that joins a slice's outer rail of net to its spine: on the slice's edge where the
     rail lies, unless that edge is the strip's bottom or top, where the rail is the slice's own."""
     rail = placement.pin(net)
     edge = placement.y if abs(rail.y0 - placement.y) < 1e-6 else placement.y + placement.height
-    if abs(edge) < 1e-6 or abs(edge - top) < 1e-6:
+    if abs(edge) < 1e-6 or abs(edge - strip_top) < 1e-6:
         return _centre(rail)[1]
     return round(edge, 6)
 
@@ -95,7 +94,7 @@ def joins(rows: int) -> tuple[list[Rect], dict[str, Rect]]:
     """Vertical lines and vias of the strip, and its own pin shapes."""
     placements = plan(rows)
     count = bits(rows)
-    top = height(rows)
+    strip_top = height(rows)
     latches = {p.row: p for p in placements if p.leaf == addr.NAME}
     control = next(p for p in placements if p.leaf == ctrl.NAME)
     decoders = [p for p in placements if p.leaf == dec.NAME]
@@ -120,7 +119,7 @@ def joins(rows: int) -> tuple[list[Rect], dict[str, Rect]]:
     # Two rows that share a VPWR rail share one via on the edge between them (via.2).
     ties: set[tuple[float, float]] = set()
     for row in decoders:
-        rail = _rail_via(row, "VPWR", top)
+        rail = _rail_via(row, "VPWR", strip_top)
         for bit in range(count, BITS):
             x = track(ADDRESS_TRACKS[f"A{bit}"])
             y = _centre(row.pin(f"S{bit}"))[1]
@@ -167,10 +166,10 @@ def joins(rows: int) -> tuple[list[Rect], dict[str, Rect]]:
     # one via a rail, on the edge where two slices share it
     for net, index in SPINE_TRACKS.items():
         x = track(index)
-        rects.append(_edge_line(x, 0.0, top))
-        for y in sorted({_rail_via(placement, net, top) for placement in placements}):
+        rects.append(_edge_line(x, 0.0, strip_top))
+        for y in sorted({_rail_via(placement, net, strip_top) for placement in placements}):
             rects += via1(x, y, met1_vertical=False, met2_vertical=False)
-        pins[net] = _edge_line(x, 0.0, top)
+        pins[net] = _edge_line(x, 0.0, strip_top)
 
     # ---------------------------------------------------------------- pins at the array side
     pins["GCLK"] = control.pin("GCLK")

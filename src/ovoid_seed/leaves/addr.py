@@ -30,7 +30,8 @@ from __future__ import annotations
 from functools import cache
 
 from ovoid_seed.leaves.strip import CLOCK_TRACK, RAIL, STRAP, TRACK, WIDTH, track
-from ovoid_seed.pdk.devices import END_SD, LICON, DeviceError, check_width, mcon, mos_strip, poly_contact, tap
+from ovoid_seed.pdk.devices import (END_SD, LICON, DeviceError, check_width, li_along, li_up, mcon, mos_strip,
+                                    poly_contact, poly_up, tap)
 from ovoid_seed.pdk.geometry import Rect, box
 from ovoid_seed.pdk.rules import ADDR_SIZES, MIN_WIDTH, NFET, PFET, rule
 
@@ -115,19 +116,6 @@ def widths() -> dict[str, float]:
 # ==============================================================================
 # shapes
 # ==============================================================================
-def _li_up(x: float, y0: float, y1: float) -> Rect:
-    return Rect("LI", x - LI_HALF, min(y0, y1), x + LI_HALF, max(y0, y1))
-
-
-def _li_along(y: float, x0: float, x1: float) -> Rect:
-    """li1 along y between the columns at x0 and x1, one li.1 wide over both."""
-    return Rect("LI", min(x0, x1) - LI_HALF, y - LI_HALF, max(x0, x1) + LI_HALF, y + LI_HALF)
-
-
-def _poly_up(x: float, y0: float, y1: float) -> Rect:
-    return Rect("POLY", x - HALF_GATE, min(y0, y1), x + HALF_GATE, max(y0, y1))
-
-
 def _poly_along(y: float, x0: float, x1: float, half: float = HALF_GATE) -> Rect:
     return Rect("POLY", min(x0, x1), y - half, max(x0, x1), y + half)
 
@@ -137,11 +125,11 @@ def _met1_along(y: float, x0: float, x1: float) -> Rect:
 
 
 def _to_vgnd(x: float) -> list[Rect]:
-    return [_li_up(x, LOW_MCON - LI_HALF, Y_NC)] + mcon(x, LOW_MCON)
+    return [li_up(x, LOW_MCON - LI_HALF, Y_NC)] + mcon(x, LOW_MCON)
 
 
 def _to_vpwr(x: float) -> list[Rect]:
-    return [_li_up(x, Y_PC, HIGH_MCON + LI_HALF)] + mcon(x, HIGH_MCON)
+    return [li_up(x, Y_PC, HIGH_MCON + LI_HALF)] + mcon(x, HIGH_MCON)
 
 
 def _gate_pair(x: float, gate_contact: float) -> tuple[list[Rect], list[float], tuple[float, float]]:
@@ -158,15 +146,15 @@ def _gate_pair(x: float, gate_contact: float) -> tuple[list[Rect], list[float], 
     n = mos_strip(NFET, Y_NC, x + PITCH - END_SD, ROW, list("cgcgc"), LENGTH, vertical=False)
     rects = p.rects + n.rects
     first, second, third = p.gates
-    rects.append(_poly_up(first, Y_M, Y_P))
-    rects += [_poly_up(gate, Y_N + ROW, Y_P) for gate in (second, third)]
+    rects.append(poly_up(first, Y_M, Y_P))
+    rects += [poly_up(gate, Y_N + ROW, Y_P) for gate in (second, third)]
     rects.append(_poly_along(Y_M, min(first - HALF_GATE, gate_contact - GATE_SIDE),
                              max(third + HALF_GATE, gate_contact + GATE_SIDE), GATE_PAD))
     rects += poly_contact(gate_contact, Y_M)
 
     vpwr_1, output, vpwr_2, inverter = p.contacts
     rects += _to_vpwr(vpwr_1) + _to_vpwr(vpwr_2) + _to_vgnd(n.contacts[1])
-    rects += [_li_up(column, Y_NC, Y_PC) for column in (output, inverter)]
+    rects += [li_up(column, Y_NC, Y_PC) for column in (output, inverter)]
     return rects, [output, inverter], (p.diff[0], p.diff[2])
 
 
@@ -174,7 +162,7 @@ def _pair(x: float) -> tuple:
     """An nfet and a pfet of least width on one gate column, contacts at x and x + PITCH."""
     n = mos_strip(NFET, Y_NC, x - END_SD, ROW, list("cgc"), LENGTH, vertical=False)
     p = mos_strip(PFET, Y_PC, x - END_SD, ROW, list("cgc"), LENGTH, vertical=False)
-    return n, p, n.rects + p.rects + [_poly_up(n.gates[0], Y_N + ROW, Y_P)]
+    return n, p, n.rects + p.rects + [poly_up(n.gates[0], Y_N + ROW, Y_P)]
 
 
 # ==============================================================================
@@ -196,7 +184,7 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     # li1 from the storage inverter's drain.
     shapes, (x_at, x_xk), _ = _gate_pair(X_P, X_P)
     rects += shapes
-    rects.append(_li_along(Y_M, x_xb, X_P))
+    rects.append(li_along(Y_M, x_xb, X_P))
 
     # ---------------------------------------------------------------- AT and AF stubs
     rects += mcon(x_at, Y_L) + mcon(x_af, Y_H)
@@ -214,12 +202,12 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     rects += shapes
     x_x1, x_clkb, x_x2 = X_1 + PITCH, X_I + PITCH, X_2 + PITCH
     rects += _to_vgnd(X_I) + _to_vpwr(X_I)
-    rects += [_li_up(x, Y_NC, Y_PC) for x in (x_x1, x_clkb, x_x2)]
+    rects += [li_up(x, Y_NC, Y_PC) for x in (x_x1, x_clkb, x_x2)]
 
     # ---------------------------------------------------------------- CLK, one poly bar from its contact through both gates
     rects.append(_poly_along(Y_M, X_CLK, clock_n.gates[0] + HALF_GATE))
     rects += poly_contact(X_CLK, Y_M)
-    rects.append(_li_up(X_CLK, Y_L - LI_HALF, Y_M))
+    rects.append(li_up(X_CLK, Y_L - LI_HALF, Y_M))
     rects += mcon(X_CLK, Y_L)
     clk = box("MET1", X_CLK, Y_L, 2 * VIA_PAD, PAD)
 
@@ -236,15 +224,15 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     rects.append(_met1_along(Y_H, X_JOG - PAD / 2, x_x2 + MCON_PAD))
 
     # ---------------------------------------------------------------- XK, li1 along the pfet row, row L to the feedback nfet
-    rects.append(_li_along(Y_PC, x_xk, X_1))
-    rects.append(_li_up(X_K, Y_L - LI_HALF, Y_PC))
-    rects.append(_li_up(X_2, Y_NC, Y_L + LI_HALF))
+    rects.append(li_along(Y_PC, x_xk, X_1))
+    rects.append(li_up(X_K, Y_L - LI_HALF, Y_PC))
+    rects.append(li_up(X_2, Y_NC, Y_L + LI_HALF))
     rects += mcon(X_K, Y_L) + mcon(X_2, Y_L)
     rects.append(_met1_along(Y_L, X_K - MCON_PAD, X_2 + MCON_PAD))
 
     # ---------------------------------------------------------------- A, row M from the input nfet and pfet to the pad
-    rects.append(_li_up(X_1, Y_NC, Y_M + LI_HALF))
-    rects.append(_li_up(X_2, Y_M - LI_HALF, Y_PC))
+    rects.append(li_up(X_1, Y_NC, Y_M + LI_HALF))
+    rects.append(li_up(X_2, Y_M - LI_HALF, Y_PC))
     rects += mcon(X_1, Y_M) + mcon(X_2, Y_M)
     rects.append(_met1_along(Y_M, X_1 - MCON_PAD, X_A + VIA_PAD))
     a_pad = box("MET1", X_A, Y_M, 2 * VIA_PAD, PAD)
@@ -254,8 +242,8 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     ntap = (TAP_X[0], HEIGHT - Y_N - TAP, TAP_X[1], HEIGHT - Y_N)
     x_tap = (TAP_X[0] + TAP_X[1]) / 2
     rects += tap("ptap", *ptap) + tap("ntap", *ntap)
-    rects.append(_li_up(x_tap, LOW_MCON - LI_HALF, (ptap[1] + ptap[3]) / 2))
-    rects.append(_li_up(x_tap, (ntap[1] + ntap[3]) / 2, HIGH_MCON + LI_HALF))
+    rects.append(li_up(x_tap, LOW_MCON - LI_HALF, (ptap[1] + ptap[3]) / 2))
+    rects.append(li_up(x_tap, (ntap[1] + ntap[3]) / 2, HIGH_MCON + LI_HALF))
     rects += mcon(x_tap, LOW_MCON) + mcon(x_tap, HIGH_MCON)
 
     # ---------------------------------------------------------------- wells and implants

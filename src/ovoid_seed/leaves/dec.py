@@ -36,8 +36,8 @@ from functools import cache
 
 from ovoid_seed.leaves.bit_frame import LINE, TAP_Y, Y_EQ, Y_EQB, Y_RAIL_CONTACT, Y_RWL
 from ovoid_seed.leaves.strip import EV_TRACK, RAIL, RE_TRACK, WIDTH, track
-from ovoid_seed.pdk.devices import (CONTACT_SD, END_SD, LICON, DeviceError, Strip, check_width, mcon, mos_strip,
-                                    poly_contact, tap)
+from ovoid_seed.pdk.devices import (CONTACT_SD, END_SD, LICON, DeviceError, Strip, check_width, li_along, li_up, mcon,
+                                    mos_strip, poly_contact, poly_up, tap)
 from ovoid_seed.pdk.geometry import Rect
 from ovoid_seed.pdk.rules import DEC_SIZES, GRID, MIN_WIDTH, NFET, PFET, ROW_PITCH, rule
 
@@ -160,19 +160,6 @@ def widths() -> dict[str, float]:
 # ==============================================================================
 # shapes
 # ==============================================================================
-def _li_up(x: float, y0: float, y1: float) -> Rect:
-    return Rect("LI", x - LI_HALF, min(y0, y1), x + LI_HALF, max(y0, y1))
-
-
-def _li_along(y: float, x0: float, x1: float) -> Rect:
-    """li1 along the band between two columns, over both of them."""
-    return Rect("LI", min(x0, x1) - LI_HALF, y - LI_HALF, max(x0, x1) + LI_HALF, y + LI_HALF)
-
-
-def _poly_up(x: float, y0: float, y1: float) -> Rect:
-    return Rect("POLY", x - HALF_GATE, min(y0, y1), x + HALF_GATE, max(y0, y1))
-
-
 def _met1_along(y: float, x0: float, x1: float) -> Rect:
     return Rect("MET1", min(x0, x1), y - LINE / 2, max(x0, x1), y + LINE / 2)
 
@@ -256,16 +243,16 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     y_select_n, y_select_p = centre_n(drawn["select nfet"]), centre_p(drawn["select pfet"])
 
     # NA, its nfet drain up the column beside the strip's start and its pfet drains on met1
-    rects.append(_li_up(c[0] - SIDE, y_select_n, y_select_p))
+    rects.append(li_up(c[0] - SIDE, y_select_n, y_select_p))
     for x in (c[0], c[2], X_NA):
         rects += mcon(x, Y_NA)
     rects.append(_met1_along(Y_NA, c[0] - MCON_PAD, X_NA + MCON_PAD))
 
     # NB, its nfet drain up the column beside the strip's end and its pfet drains by a bar
     bar_nb = _bar_under(select_p)
-    rects.append(_li_up(X_NB, y_select_n, y_select_p))
-    rects.append(_li_along(bar_nb, c[4], X_NB))
-    rects.append(_li_up(c[4], bar_nb, _li_bottom(select_p)))
+    rects.append(li_up(X_NB, y_select_n, y_select_p))
+    rects.append(li_along(bar_nb, c[4], X_NB))
+    rects.append(li_up(c[4], bar_nb, _li_bottom(select_p)))
 
     # select inputs
     g = select_n.gates
@@ -287,14 +274,14 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     vpwr.append((nor_p.contacts[0], nor_p))
     x_sel = x_sel_end + SIDE
     bar_sel = _li_top(nor_n) + rule("li.3") + LI_HALF
-    rects.append(_li_up(x_sel, y_select_n, y_select_p))
-    rects.append(_li_along(bar_sel, x_sel_n, x_sel))
-    rects.append(_li_up(x_sel_n, _li_top(nor_n), bar_sel))
+    rects.append(li_up(x_sel, y_select_n, y_select_p))
+    rects.append(li_along(bar_sel, x_sel_n, x_sel))
+    rects.append(li_up(x_sel_n, _li_top(nor_n), bar_sel))
 
     # NA down from its met1 and NB across from its column
-    rects.append(_li_up(X_NA, Y_NA_IN, Y_NA + LICON / 2))
-    rects.append(_li_along(Y_NA_IN, X_NA, x_na_gate))
-    rects.append(_li_along(Y_NB_IN, X_NB, x_nb_gate))
+    rects.append(li_up(X_NA, Y_NA_IN, Y_NA + LICON / 2))
+    rects.append(li_along(Y_NA_IN, X_NA, x_na_gate))
+    rects.append(li_along(Y_NB_IN, X_NB, x_nb_gate))
     rects += poly_contact(x_na_gate, Y_NA_IN) + poly_contact(x_nb_gate, Y_NB_IN)
 
     # ---------------------------------------------------------------- first chain, pfets
@@ -331,14 +318,14 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
         if upper - lower < PAD_STEP - 1e-9:
             raise DeviceError(f"gate contacts at {lower:.3f} and {upper:.3f} um on neighbouring columns come "
                               f"within poly.2")
-    rects.append(_li_up(x_wb, centre_n(drawn["phase nfet"]), bar_wb))
-    rects.append(_li_along(bar_wb, x_wb_p, x_wb))
-    rects.append(_li_up(x_wb_p, bar_wb, _li_bottom(chain_p)))
+    rects.append(li_up(x_wb, centre_n(drawn["phase nfet"]), bar_wb))
+    rects.append(li_along(bar_wb, x_wb_p, x_wb))
+    rects.append(li_up(x_wb_p, bar_wb, _li_bottom(chain_p)))
 
     # RE from its stub, SEL across from the NOR gate
     rects += _gate_input(x_re_gate, Y_RE)
     stubs["RE"] = _stub(x_re_gate, Y_RE, (RE_TRACK,))
-    rects.append(_li_along(Y_SEL_IN, x_sel, x_sel_gate))
+    rects.append(li_along(Y_SEL_IN, x_sel, x_sel_gate))
     rects += poly_contact(x_sel_gate, Y_SEL_IN)
 
     # WB onto the first finger from its column, with a poly bar through all four; the
@@ -348,7 +335,7 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
 
     # RWL, up the column the nfet and pfet share, with the other pfet drain joined on met1
     y_jump = centre_p(drawn["word pfet"])
-    rects.append(_li_up(x_rwl_2, centre_n(drawn["word nfet"]), centre_p(drawn["word pfet"])))
+    rects.append(li_up(x_rwl_2, centre_n(drawn["word nfet"]), centre_p(drawn["word pfet"])))
     rects += mcon(x_rwl_2, Y_RWL) + mcon(x_rwl_1, y_jump) + mcon(x_rwl_2, y_jump)
     rects.append(_met1_along(y_jump, x_rwl_1 - MCON_PAD, x_rwl_2 + MCON_PAD))
     rwl = _met1_along(Y_RWL, x_rwl_2 - MCON_PAD, WIDTH)
@@ -356,7 +343,7 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     # EV from its stub, EVB up the column beside the chain's end
     rects += _gate_input(x_ev_gate, Y_EV)
     x_evb = x_evb_end + SIDE
-    rects.append(_li_up(x_evb, centre_n(drawn["eval nfet"]), centre_p(drawn["eval pfet"])))
+    rects.append(li_up(x_evb, centre_n(drawn["eval nfet"]), centre_p(drawn["eval pfet"])))
 
     # ---------------------------------------------------------------- EQ = NAND(EVB, EQB)
     # EQ . EVB . VPWR . EVB . EQ . EVB . VPWR . EVB . EQ and on at least size EQB . VPWR,
@@ -375,17 +362,17 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     # EQ, the pfet drains by a bar and down the middle one to the line, the nfet drain onto it
     bar_eq = _bar_under(eq_p)
     x_eq = eq_p.contacts[2]
-    rects.append(_li_along(bar_eq, eq_p.contacts[0], eq_p.contacts[4]))
+    rects.append(li_along(bar_eq, eq_p.contacts[0], eq_p.contacts[4]))
     for x in eq_p.contacts[0::2]:
-        rects.append(_li_up(x, bar_eq, _li_bottom(eq_p)))
-    rects.append(_li_up(x_eq, Y_EQ - LICON / 2, bar_eq))
-    rects.append(_li_up(eq_n.contacts[0], centre_n(drawn["eq nfet"]), Y_EQ + LICON / 2))
+        rects.append(li_up(x, bar_eq, _li_bottom(eq_p)))
+    rects.append(li_up(x_eq, Y_EQ - LICON / 2, bar_eq))
+    rects.append(li_up(eq_n.contacts[0], centre_n(drawn["eq nfet"]), Y_EQ + LICON / 2))
     rects += mcon(x_eq, Y_EQ) + mcon(eq_n.contacts[0], Y_EQ)
     eq_line = _met1_along(Y_EQ, x_eq - MCON_PAD, WIDTH)
 
     # EVB across from the first chain onto the first finger, with a poly bar through all
     # four; the first three have no nfet, so their gates start at the bar
-    rects.append(_li_along(Y_EVB_IN, x_evb, x_evb_1))
+    rects.append(li_along(Y_EVB_IN, x_evb, x_evb_1))
     rects += poly_contact(x_evb_1, Y_EVB_IN)
     rects.append(Rect("POLY", x_evb_1 - HALF_GATE, Y_EVB_IN - PAD_LONG, x_evb_4 + HALF_GATE, Y_EVB_IN + PAD_LONG))
 
@@ -405,7 +392,7 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
 
     # EQB up the column the nfet and pfet share, and from the pfet that EQ gates onto the line
     x_eqb, x_eqb_keep = eqb_p.contacts[1], keep_p.contacts[1]
-    rects.append(_li_up(x_eqb, centre_n(drawn["eqb nfet"]), centre_p(drawn["eqb pfet"])))
+    rects.append(li_up(x_eqb, centre_n(drawn["eqb nfet"]), centre_p(drawn["eqb pfet"])))
     rects += mcon(x_eqb, Y_EQB) + mcon(x_eqb_keep, Y_EQB)
     eqb_line = _met1_along(Y_EQB, x_eqb - MCON_PAD, WIDTH)
 
@@ -416,20 +403,20 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     stubs["EV"] = _stub(eqb_p.contacts[0], Y_EV, (EV_TRACK,))
 
     # EQB back along the band to the EQ gate, EQ up from its line to the EQB gate
-    rects.append(_li_along(Y_EQB_IN, x_eqb_gate, x_eqb))
+    rects.append(li_along(Y_EQB_IN, x_eqb_gate, x_eqb))
     rects += poly_contact(x_eqb_gate, Y_EQB_IN)
     rects += mcon(X_FEED, Y_EQ)
-    rects.append(_li_up(X_FEED, Y_EQ - LICON / 2, Y_EQ_IN))
-    rects.append(_li_along(Y_EQ_IN, x_eq_gate, X_FEED))
+    rects.append(li_up(X_FEED, Y_EQ - LICON / 2, Y_EQ_IN))
+    rects.append(li_along(Y_EQ_IN, x_eq_gate, X_FEED))
     rects += poly_contact(x_eq_gate, Y_EQ_IN)
 
     # ---------------------------------------------------------------- gate columns
     n_low, p_high = Y_N - CAP, TOP_P + CAP
     for x in (*select_n.gates, *nor_n.gates, x_re_gate, x_sel_gate, x_wb_3, x_wb_4, x_ev_gate, x_evb_4, x_eqb_gate,
               x_ev_2, x_eq_gate):
-        rects.append(_poly_up(x, n_low, p_high))
+        rects.append(poly_up(x, n_low, p_high))
     for x, y in ((x_wb_1, Y_WB_IN), (x_wb_2, Y_WB_IN), (x_ev_1, Y_EV), *((x, Y_EVB_IN) for x in eq_p.gates[:3])):
-        rects.append(_poly_up(x, y - PAD_LONG, p_high))
+        rects.append(poly_up(x, y - PAD_LONG, p_high))
 
     # ---------------------------------------------------------------- npc over the band
     # Each part keeps npc.4 from the gates of its own rows, so the band steps
@@ -448,7 +435,7 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     # ---------------------------------------------------------------- VGND
     vgnd_rail = Rect("MET1", 0.0, 0.0, WIDTH, RAIL)
     for x, strip in vgnd:
-        rects.append(_li_up(x, LOW_MCON - LICON / 2, _li_top(strip)))
+        rects.append(li_up(x, LOW_MCON - LICON / 2, _li_top(strip)))
         rects += mcon(x, LOW_MCON)
     x_tap = (TAP_X[0] + TAP_X[1]) / 2
     rects += tap("ptap", TAP_X[0], TAP_Y["ptap"][0], TAP_X[1], TAP_Y["ptap"][1])
@@ -458,7 +445,7 @@ def build() -> tuple[tuple[Rect, ...], tuple]:
     # ---------------------------------------------------------------- VPWR
     vpwr_rail = Rect("MET1", 0.0, HEIGHT - RAIL, WIDTH, HEIGHT)
     for x, strip in vpwr:
-        rects.append(_li_up(x, _li_bottom(strip), HIGH_MCON + LICON / 2))
+        rects.append(li_up(x, _li_bottom(strip), HIGH_MCON + LICON / 2))
         rects += mcon(x, HIGH_MCON)
     rects += tap("ntap", TAP_X[0], TAP_Y["ntap"][0], TAP_X[1], TAP_Y["ntap"][1])
     rects.append(Rect("LI", TAP_X[0], TAP_Y["ntap"][0], TAP_X[1], HIGH_MCON + LICON / 2))

@@ -217,3 +217,22 @@ def tap(kind: str, x0: float, y0: float, x1: float, y1: float) -> list[Rect]:
     grow = rule("nsdm.5a")
     rects.append(Rect(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow))
     return rects
+
+
+# ------------------------------------------------------------------ strokes
+def li_up(x: float, y0: float, y1: float) -> Rect:
+    """li1 column of least width centred on x between y0 and y1."""
+    half = rule("li.1") / 2
+    return Rect("LI", x - half, min(y0, y1), x + half, max(y0, y1))
+
+
+def li_along(y: float, x0: float, x1: float) -> Rect:
+    """li1 of least width along y, over the li1 columns at x0 and x1."""
+    half = rule("li.1") / 2
+    return Rect("LI", min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)
+
+
+def poly_up(x: float, y0: float, y1: float) -> Rect:
+    """Vertical gate poly of least length centred on x between y0 and y1."""
+    half = rule("poly.1a") / 2
+    return Rect("POLY", x - half, min(y0, y1), x + half, max(y0, y1))

@@ -90,7 +90,7 @@ The study prints the figures below, each beside its target.
 | bias | nominal flip offset over the sigma of the flip offsets, evaluation study | at most 0.1 |
 | t_res | per macro, the per-bit quantile 1 - 0.001 / (rows x columns) from the fitted time constant, evaluation study, 2 x 2, 8 x 8 and 64 x 64 | at most 50 ns for the 8 x 8 macro |
 
-Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, where STUDY names the study and the cell (monte_carlo_bit_gdi, evaluation_bit_gdi), with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci` on the macro's bit cell: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. The three candidates' studies at these counts would not fit the studies' six minutes of CI on 2 cores (the transmission-gate cell's alone took 405 s), so CI runs the other two candidates' drawn checks and spec rows only. In the clean-clone CI run of commit 5fd51e4 under `taskset -c 0,1`, with an empty HOME, the stages took 77 s (Python environment), 391 s (views and characterisation), 156 s (unit tests), 806 s (signoff ovoid_cells) and 392 s (studies), against allocations of 4, 6, 2, 16 and 6 minutes, 30 min 23 s in all. In the run of commit 95b5b28 before it they took 75, 371, 139, 986 and 379 s; the searches of the least CLK low width were then shortened, which brought the signoff stage within its allocation. The views, unit tests and studies run over theirs (rows of `signoff/pending`). `make study` runs all three candidates at 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, rewrites `doc/reports/monte_carlo_bit_tg.txt`, `monte_carlo_bit_pt.txt`, `monte_carlo_bit_gdi.txt` and `doc/reports/equaliser.txt`, and writes the selection report `doc/reports/candidates.txt`.
+Every miss carries a key study:STUDY:FIGURE:WHERE:COUNT, where STUDY names the study and the cell (monte_carlo_bit_gdi, evaluation_bit_gdi), with the sample count it was judged at. The study exits 1 when a miss has no row in `signoff/pending`, and when a row of a study and count it judged names no miss. CI runs `make study-ci` on the macro's bit cell: 64 samples over the grid, 256 at tt_025C_1v80 and 4 and 6 noisy runs a point of the two S-curve stages. The three candidates' studies at these counts would not fit the studies' six minutes of CI on 2 cores (the transmission-gate cell's alone took 405 s), so CI runs the other two candidates' drawn checks and spec rows only. In the clean-clone CI run of commit 9b189b9 under `taskset -c 0,1`, with an empty HOME, the stages took 98 s (Python environment), 460 s (views and characterisation), 165 s (unit tests), 1,214 s (signoff ovoid_cells) and 386 s (studies), against allocations of 4, 6, 2, 16 and 6 minutes, 38 min 44 s in all. The decoder, control and supply slices, the strips and the 2 x 2 array with their benches took the signoff stage from 806 s (the run of commit 5fd51e4) over its allocation. The views, unit tests, signoff and studies run over theirs (rows of `signoff/pending`). `make study` runs all three candidates at 1,024 samples (16 words of 64 bits) with 8 and 24 runs a point, rewrites `doc/reports/monte_carlo_bit_tg.txt`, `monte_carlo_bit_pt.txt`, `monte_carlo_bit_gdi.txt` and `doc/reports/equaliser.txt`, and writes the selection report `doc/reports/candidates.txt`.
 
 ### 3.2 Results of the macro's bit cell
 
@@ -288,7 +288,7 @@ The benches below run on the extracted cells at every corner of `signoff/ovoid_c
 | benches/strip_rows_8.sp | ovoid_strip_8 | ok: every address raises its own word line and no other |
 | benches/array_read.sp | ovoid_array_2x2 | ok: both rows read through the array's own control, decoder and clock gate; clk_out_ns, the rising CLK edge to DOUT into 10 fF |
 
-The table below gives the figures of the signoff run of this issue's last sizes (`signoff run signoff/ovoid_cells.toml` on 8 cores in this checkout, 8 min 2 s), which CI runs the same way. A peak EQ current of the 8 x 8 macro is eight times the row of 8, because every row's EQ falls with EV.
+The table below gives the figures of the signoff run of commit 9b189b9 (`signoff run signoff/ovoid_cells.toml` on six cores in this checkout, 9 min 11 s), which CI runs the same way. A peak EQ current of the 8 x 8 macro is eight times the row of 8, because every row's EQ falls with EV.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 |
 |---|---|---|---|
@@ -311,7 +311,7 @@ The table below gives the figures of the signoff run of this issue's last sizes 
 
 The cells of these row benches have no mismatch, so after EV falls they hold both nodes near the trip point and draw current through EQ to the end, and EQ falls slowly to 10 %; the fall with mismatch belongs to the row bias bench of the bit rows. The order of EQ and EQB at the far bit is not met, because each NAND of the interlock trips on the other line at the driver near mid-rail (design review rows C1 and C2, pending row review:eq_eqb_order). The clock-to-output figure of the array runs through the clock gate and misses the macro's budget of 1 ns at both slow corners (pending row plan:budget:clock_to_output).
 
-`python -m ovoid_seed.characterise.decoder` checks the word line rise of dec_row_64 at ss_n40C_1v60 against C times the integral of dV / I(V) from 10 to 90 % of VPWR, with C the word line capacitance of 64 bit cells from a ramp on one extracted cell (2.71 fF each) and I(V) the RWL pfet alone at full gate drive, plus 0.9 R C of the line. The two must agree within a factor of 2, with keyed misses as the studies have them, and the report states every decoder figure at its worst corner. In the run above the bench gave 1.462 ns against 1.325 ns.
+`python -m ovoid_seed.characterise.decoder` checks the word line rise of dec_row_64 at ss_n40C_1v60 against C times the integral of dV / I(V) from 10 to 90 % of VPWR, with C the word line capacitance of 64 bit cells from a ramp on one extracted cell (2.71 fF each) and I(V) the RWL pfet alone at full gate drive, plus 0.9 R C of the line. The two must agree within a factor of 2, with keyed misses as the studies have them, and the report states every decoder figure at its worst corner. In the run above the bench gave 1.462 ns against 1.325 ns (2.71 fF a cell, the pfet's part 1.295 ns and the line's 30 ps).
 
 ## 8. Repository
 
