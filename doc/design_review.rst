@@ -350,7 +350,7 @@ The findings below were made while drawing the parts.
    * - P28
      - One EQ driver pair in the control slice cannot meet the edge times and the peak EQ current at every size (R17), and section 4.5 places the drivers there.
      - medium
-     - Each decoder row slice (ovoid_dec) drives its own row's EQ and EQB from one line EV, which the control slice gates by STBY; the two NAND gates of a row take each other's output to order their edges. The address latches are a slice of their own (ovoid_addr), one per bit. The change was reviewed (section 7).
+     - Each decoder row slice (ovoid_dec) drives its own row's EQ and EQB from one line EV, which the control slice gates by STBY; the two NAND gates of a row take each other's output to order their edges. The address latches are a slice of their own (ovoid_addr), one per bit. One reviewer worked cases through the change with schematic runs (section 7).
      - benches dec_row_8 and dec_row_64; rows C1 to C5.
      - closed
    * - P29

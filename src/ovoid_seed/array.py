@@ -18,11 +18,11 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 import gdsfactory as gf
-import klayout.db as kdb
 
 from ovoid_seed import column, strip_array
-from ovoid_seed.column import _leaf_cell, label
-from ovoid_seed.leaves import LEAVES, addr, supply
+from ovoid_seed.column import _leaf_cell, label, place
+from ovoid_seed.leaves import LEAVES, addr, ctrl, supply
+from ovoid_seed.leaves.periphery import WIDTH as BIT_WIDTH
 from ovoid_seed.pdk.geometry import Rect
 
 ROWS, COLUMNS = 2, 2
@@ -43,16 +43,17 @@ def plan() -> list[Part]:
     """Every part of the array, with the bottom-left corner of each."""
     side = supply.SIZES["row"][0]
     strip_width = LEAVES[addr.NAME].width
-    bottom = LEAVES[addr.NAME].height() * strip_array.bits(ROWS)
-    rows_y = strip_array.plan(ROWS)[-ROWS].y
+    slices = strip_array.plan(ROWS)
+    bottom = next(p for p in slices if p.leaf == ctrl.NAME).y      # the columns stand beside the control slice
+    rows_y = slices[-ROWS].y
     column_height, strip_height = column.height(ROWS), strip_array.height(ROWS)
     row_height = supply.SIZES["row"][1]
     top_height = supply.SIZES["col"][1]
     parts = [Part(strip_array.NAMES[ROWS], side, 0.0, False, strip_width, strip_height)]
     x = side + strip_width
     for _ in range(COLUMNS):
-        parts.append(Part(column.NAMES[ROWS], x, bottom, False, LEAVES["ovoid_bit_gdi"].width, column_height))
-        x += LEAVES["ovoid_bit_gdi"].width
+        parts.append(Part(column.NAMES[ROWS], x, bottom, False, BIT_WIDTH, column_height))
+        x += BIT_WIDTH
     last_row_up = (ROWS - 1) % 2 == 0        # even rows are upside down
     for row in range(ROWS):
         y = rows_y + row * row_height
@@ -60,7 +61,7 @@ def plan() -> list[Part]:
             parts.append(Part(supply.NAMES["row"], x_side, y, row % 2 == 0, side, row_height))
     top = rows_y + ROWS * row_height
     for index in range(COLUMNS):
-        parts.append(Part(supply.NAMES["col"], side + strip_width + index * LEAVES["ovoid_bit_gdi"].width, top,
+        parts.append(Part(supply.NAMES["col"], side + strip_width + index * BIT_WIDTH, top,
                           not last_row_up, supply.SIZES["col"][0], top_height))
     for x_side in (0.0, x):
         parts.append(Part(supply.NAMES["corner"], x_side, top, not last_row_up, side, top_height))
@@ -104,12 +105,7 @@ def build() -> gf.Component:
     if existing is not None:
         gf.kcl.delete_cell(existing.cell_index())
     cell = gf.Component(NAME)
-    dbu = gf.kcl.dbu
     for part in plan():
-        reference = cell.add_ref(_cell(part.cell))
-        if part.flipped:
-            reference.trans = kdb.Trans(kdb.Trans.M0, round(part.x / dbu), round((part.y + part.height) / dbu))
-        else:
-            reference.trans = kdb.Trans(round(part.x / dbu), round(part.y / dbu))
+        place(cell, _cell(part.cell), part.x, part.y, part.height, part.flipped)
     label(cell, pins())
     return cell

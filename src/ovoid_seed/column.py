@@ -225,11 +225,7 @@ def compose(name: str, placements: list[Placement], rects: list[Rect], pins: dic
     cell = gf.Component(name)
     dbu = gf.kcl.dbu
     for placement in placements:
-        reference = cell.add_ref(_leaf_cell(placement.leaf))
-        if placement.flipped:
-            reference.trans = kdb.Trans(kdb.Trans.M0, 0, round((placement.y + placement.height) / dbu))
-        else:
-            reference.trans = kdb.Trans(0, round(placement.y / dbu))
+        place(cell, _leaf_cell(placement.leaf), 0.0, placement.y, placement.height, placement.flipped)
 
     by_layer: dict[str, kdb.Region] = {}
     for rect in rects:
@@ -239,6 +235,17 @@ def compose(name: str, placements: list[Placement], rects: list[Rect], pins: dic
         cell.add_polygon(region.merged(), layer=getattr(LAYER, layer))
     label(cell, pins)
     return cell
+
+
+def place(cell: gf.Component, child: gf.Component, x: float, y: float, height: float, flipped: bool) -> None:
+    """A reference to child with its bottom-left corner at (x, y), turned upside down about its own
+    horizontal centre line where flipped."""
+    dbu = gf.kcl.dbu
+    reference = cell.add_ref(child)
+    if flipped:
+        reference.trans = kdb.Trans(kdb.Trans.M0, round(x / dbu), round((y + height) / dbu))
+    else:
+        reference.trans = kdb.Trans(round(x / dbu), round(y / dbu))
 
 
 def label(cell: gf.Component, pins: dict[str, Rect]) -> None:

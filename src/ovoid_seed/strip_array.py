@@ -102,11 +102,9 @@ def joins(rows: int) -> tuple[list[Rect], dict[str, Rect]]:
     pins: dict[str, Rect] = {}
 
     # ---------------------------------------------------------------- address lines
-    for bit in range(BITS):
+    for bit in range(count):
         for polarity, stub in (("", "AT"), ("B", "AF")):
             x = track(ADDRESS_TRACKS[f"A{bit}{polarity}"])
-            if bit >= count:
-                continue
             stops = [_centre(latches[bit].pin(stub))[1]]
             for row in decoders:
                 if ((row.row >> bit) & 1) == (polarity == ""):

@@ -20,12 +20,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovoid_seed.characterise.read import (VALUES, ReadCheckError, bench_figure, bench_values, discharge_time,
-                                          netlist_text, opened, read_curve, within_factor)
+from ovoid_seed.characterise.read import (VALUES, ReadCheckError, bench_figure, bench_values, discharge_time, header,
+                                          netlist_text, opened, read_curve, sweep_deck, within_factor)
 from ovoid_seed.characterise.row_bench import SEGMENT_OHM
 from ovoid_seed.pdk.rules import BIT_CELL, DEC_SIZES, PFET
 from ovoid_seed.study.keys import PENDING, Judged, PendingError, judge, judged, read_pending
-from ovoid_seed.study.ngspice import Corner, SimulationError, corner, fet_models, measure, run
+from ovoid_seed.study.ngspice import Corner, SimulationError, corner, measure, run
 
 STUDY    = "decoder"
 CORNER   = "ss_n40C_1v60"
@@ -37,7 +37,6 @@ OUT      = Path("build/study/decoder")
 RISE_FACTOR = 2.0       # bench rise within a factor of 2 of the hand estimate
 LINE_SHARE  = 0.9       # 10 to 90 % rise of the far end of a distributed RC line, in R C
 RAMP_NS     = 1.0       # word line ramp of the capacitance run
-SWEEP_STEP  = 0.01      # V, drain sweep of the driver
 
 # (row of signoff's figures, unit, the worst is the greatest or the least)
 STATED = {
@@ -79,10 +78,6 @@ def _figure(values: dict[tuple[str, str], float], row: str, where: str) -> float
 # ==============================================================================
 # hand estimate
 # ==============================================================================
-def header(where: Corner) -> str:
-    return f"* decoder check at {where.name}\n{fet_models(where.process, False)}.temp {where.temp}\n.param vdd={where.vdd}\n"
-
-
 def capacitance_deck(where: Corner) -> str:
     """The word line of one extracted bit cell ramped from VGND to VPWR, with EQ low, EQB and both
     bitlines at VPWR and Q high; its charge over VPWR is the cell's word line capacitance."""
@@ -94,7 +89,7 @@ def capacitance_deck(where: Corner) -> str:
     if missing:
         raise DecoderCheckError(f"port {missing[0]} of {cell} is not one the check drives")
     return "\n".join([
-        header(where), text, "Vvpwr VPWR 0 {vdd}",
+        header(where, STUDY), text, "Vvpwr VPWR 0 {vdd}",
         f"Vramp RAMP 0 PWL(0 0 1n 0 {{1n + {RAMP_NS}n}} {{vdd}} {{2n + {RAMP_NS}n}} {{vdd}})",
         f"Xdut {' '.join(held[port] for port in ports)} {cell}",
         ".ic v(q)={vdd} v(qb)=0",
@@ -106,14 +101,9 @@ def capacitance_deck(where: Corner) -> str:
 
 
 def driver_deck(where: Corner) -> str:
-    """The RWL inverter's pfet alone, its gate at VGND, its drain swept from VGND to VPWR; the
+    """The RWL inverter's pfet alone at full gate drive, its drain swept from VGND to VPWR; the
     current written is the one that raises the word line."""
-    width = DEC_SIZES["word"][1]
-    return "\n".join([
-        header(where), "Vvpwr VPWR 0 {vdd}", "Vout OUT 0 0",
-        f"X0 OUT 0 VPWR VPWR {PFET} w={width} l=0.15",
-        ".control", "set wr_singlescale", f"dc vout 0 {where.vdd} {SWEEP_STEP}",
-        "wrdata driver_iv.txt i(vout)", ".endc", ".end", ""])
+    return sweep_deck(where, PFET, (DEC_SIZES["word"][1],), "VPWR", STUDY)
 
 
 @dataclass(frozen=True)

@@ -150,8 +150,8 @@ def within_factor(measured: float, estimate: float, factor: float) -> bool:
 # ==============================================================================
 # simulations
 # ==============================================================================
-def header(where: Corner) -> str:
-    return f"* read check at {where.name}\n{fet_models(where.process, False)}.temp {where.temp}\n.param vdd={where.vdd}\n"
+def header(where: Corner, check: str = "read") -> str:
+    return f"* {check} check at {where.name}\n{fet_models(where.process, False)}.temp {where.temp}\n.param vdd={where.vdd}\n"
 
 
 def netlist_text(cell: str, folder: Path = EXTRACTED) -> str:
@@ -209,14 +209,18 @@ def capacitance_deck(where: Corner, rows: int, bitline: str = "BL") -> str:
 
 
 def driver_deck(where: Corner, driver: str) -> str:
-    """One driver of the read path alone, its gates at full drive, its output swept from VGND to VPWR;
-    the current written is the one that moves the output toward the driver's supply."""
-    model, widths, supply = DRIVERS[driver]
+    """One driver of the read path alone, as sweep_deck draws it."""
+    return sweep_deck(where, *DRIVERS[driver])
+
+
+def sweep_deck(where: Corner, model: str, widths: tuple[float, ...], supply: str, check: str = "read") -> str:
+    """A driver of devices in series from supply, its gates at full drive, its output swept from VGND
+    to VPWR; the current written is the one that moves the output toward the driver's supply."""
     gate = "0" if model == PFET else "VPWR"
     bulk = "VPWR" if model == PFET else "0"
     rail = "VPWR" if supply == "VPWR" else "0"
     nets = [rail] + [f"N{k}" for k in range(1, len(widths))] + ["OUT"]
-    lines = [header(where), "Vvpwr VPWR 0 {vdd}", "Vout OUT 0 0"]
+    lines = [header(where, check), "Vvpwr VPWR 0 {vdd}", "Vout OUT 0 0"]
     for k, width in enumerate(widths):
         lines.append(f"X{k} {nets[k + 1]} {gate} {nets[k]} {bulk} {model} w={width} l=0.15")
     sign = "" if supply == "VPWR" else "-"

@@ -34,7 +34,6 @@ ADDRESS_TRACKS = {f"A{bit}": 2 * bit for bit in range(BITS)} | {f"A{bit}B": 2 * 
 RE_TRACK    = 12
 EV_TRACK    = 13
 CLOCK_TRACK = 14
-LINE_TRACKS = range(15)                  # no slice draws met2 on these, but its own pins named here
 
 # heights of the slices are whole met1 tracks where they are free
 TRACK = MET1_TRACK
