@@ -395,6 +395,12 @@ The findings below were made while drawing the parts.
      - The strip draws VGND and VPWR spines on met2 tracks 15 and 17, free in every slice, with one via on each rail.
      - LVS of ovoid_strip_2, ovoid_strip_8 and ovoid_array_2x2.
      - closed
+   * - P36
+     - When STBY rises, the STBY pfet couples VL above VPWR, and only the register's leakage brings it down, slowly at 25 C and below.
+     - low
+     - None; README section 5 states it.
+     - No run measures it.
+     - open
 
 6. Choice of the bit cell and the change of plan
 ================================================

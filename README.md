@@ -177,13 +177,13 @@ In standby the column register keeps its word from a reduced supply VL, with CLK
 | benches/drv.sp | ovoid_dff_tg_stack | drv_v, the lowest VL that keeps both stored values through 1 ms of standby and a 10 ns wake |
 | benches/retention.sp | ovoid_dff_tg_stack on ovoid_sal | kept (1 and then 0 through 1 ms of standby each), vl_v (VL at the end of each standby under a load of 40 pA), wake_ns (STBY falling to VL within 5 % of VPWR) |
 
-The SAL block (ovoid_sal) ties VL to VPWR through its STBY pfet (pfet_01v8_hvt, 4.0 um as two fingers) while STBY is low. While STBY is high its chain, one nfet_01v8 of 2.0 um with gate and drain at VPWR, holds VL one gate-source voltage below VPWR, so VL is set by the chain and not by a balance of leakages. The chain reaches VL through one mcon only, which the fault open_standby_chain removes (with the source moved to a net of its own in the schematic, so that LVS still passes). The retention bench loads VL with 40 pA, at least twice the column's standby current at its worst corner, and its row retention_vl holds VL between 0.97 V (the worst retention voltage of 1,024 samples plus 0.1 V) and 1.5 V at every corner. With the chain open VL falls below 0 V under that load.
+The SAL block (ovoid_sal) ties VL to VPWR through its STBY pfet (pfet_01v8_hvt, 4.0 um as two fingers) while STBY is low. While STBY is high its chain, one nfet_01v8 of 2.0 um with gate and drain at VPWR, can only raise VL, so VL settles one gate-source voltage below VPWR. When STBY rises, the STBY pfet's gate-drain overlap couples VL above VPWR, and VL falls to the chain's level only through the register's leakage, slowly at 25 C and below. The chain reaches VL through one mcon only, which the fault open_standby_chain removes (with the source moved to a net of its own in the schematic, so that LVS still passes). The retention bench loads VL with 40 pA, at least twice the column's standby current at its worst corner, and its row retention_vl holds VL between 0.97 V (the worst retention voltage of 1,024 samples plus 0.1 V) and 1.5 V at every corner. With the chain open VL falls below 0 V under that load.
 
 The DRV search steps VL down from VPWR by VPWR / 16 to the first level that loses a value and bisects that step four times, to VPWR / 256. Just above the level at which the slave latch stops holding, the word is lost or kept by the race of the wake, so a bisection over the whole range can settle below a failing level. The signoff rows hold X and every leakage to the tenfold gmin check, every register to its stored value, and every one of 16 samples to a DRV of at most 1.0 V, the planned VL at 1.60 V less the margin of 0.1 V.
 
 The standby study (`python -m ovoid_seed.study.standby`) runs the same benches at the three corners of `signoff/ovoid_cells.toml` and at ff_n40C_1v95, with 64 DRV samples a corner in CI and 1,024 in `make study`. It splits each leakage into channel, junction and GIDL parts from the devices' own currents. With every input at VGND the supplies deliver exactly the power that the devices take, so the parts are the sums of each device's |Vds Id|, junction and GIDL terms, and a point whose parts do not add up to the supplies' figure is reported as garbled. The leakage is swept from VPWR down to 0.5 V with the wells on VPWR and on VL, at gmin 1e-16, and a figure that moves by 5 % or more at 1e-17 is reported as floor-limited. The standby budget is judged with an ideal VL source at the SAL block's planned level, VPWR - 0.5 V (`SAL_DROP` in the rule table). At tt_025C_1v80 the study also calculates X from a subthreshold formula, with the subthreshold slope, DIBL and body coefficients taken from runs of the footer devices.
 
-The table below gives the figures of the standby study at its CI count (64 DRV samples a corner, `make study-ci`) and the worst DRV of `make study` (1,024 samples a corner, report `doc/reports/standby.txt`). The other figures take no samples and are the same in both runs. Leakage is in pW, for Q = 0 / Q = 1 at VPWR, with dfxtp_1's value from the kit's Liberty beside its own.
+The table below gives the figures of the standby study at its CI count (64 DRV samples a corner, `make study-ci`) and the worst DRV of `make study` (1,024 samples a corner, report `doc/reports/standby.txt`). The other figures take no samples and are the same in both runs. VL with the stacked register's own load, the power that VPWR delivers and its ratio to the plain register are the study's operating points: they hold once VL has settled after standby entry, and no run of the project measures how long that takes. Leakage is in pW, for Q = 0 / Q = 1 at VPWR, with dfxtp_1's value from the kit's Liberty beside its own.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
