@@ -232,7 +232,8 @@ def _clock_row(stacked: bool, y_rail: float) -> tuple[list[Rect], dict[str, floa
     rects.append(Rect("LI", x_ground - 0.085, y_nfet, x_ground + 0.085, y_top_rail + RAIL / 2 + 0.085))
     rects += mcon(x_ground, y_top_rail + RAIL / 2)
     places = {"nwell_top": nwell_top, "top_rail": y_top_rail, "clkb": x_clkb_p, "clkp": x_clkp_p,
-              "y_pfet": y_pfet, "y_nfet": y_nfet, "clk": (x_clk, y_contact), "pfet_x": (pfet.diff[0], pfet.diff[2])}
+              "y_pfet": y_pfet, "y_nfet": y_nfet, "clk": (x_clk, y_contact), "pfet_x": (pfet.diff[0], pfet.diff[2]),
+              "pfet_top": pfet_top}
     return rects, places
 
 
@@ -316,9 +317,14 @@ def build(stacked: bool) -> tuple[tuple[Rect, ...], tuple, float]:
     # ---------------------------------------------------------------- wells, threshold, taps
     nwell_low = passing.diff[3] + SHIFT + rule("difftap.9")
     rects.append(Rect("NWELL", 0.0, nwell_low, WIDTH, places["nwell_top"]))
-    rects.append(Rect("HVTP", COLUMN - PFET_W / 2 - 0.18, pull_up.diff[1] - 0.18,
-                      WIDTH - COLUMN + PFET_W / 2 + 0.18, y_rail + 0.05))
-    rects.append(Rect("HVTP", places["pfet_x"][0] - 0.18, y_rail, places["pfet_x"][1] + 0.18, places["nwell_top"] - 0.18))
+    # hvtp encloses every pfet gate by hvtp.3: over the latches' vertical strips, and over the
+    # clock row's horizontal strip, whose gates run across its whole height, so that its hvtp
+    # reaches the n-well's top (difftap.8 above the strip, of the same 0.18 um)
+    enclosure = rule("hvtp.3")
+    rects.append(Rect("HVTP", COLUMN - PFET_W / 2 - enclosure, pull_up.diff[1] - enclosure,
+                      WIDTH - COLUMN + PFET_W / 2 + enclosure, y_rail + 0.05))
+    rects.append(Rect("HVTP", places["pfet_x"][0] - enclosure, y_rail, places["pfet_x"][1] + enclosure,
+                      places["pfet_top"] + enclosure))
     y_ntap = places["y_pfet"]
     rects += tap("ntap", 0.30, y_ntap - 0.15, 1.05, y_ntap + 0.15)
     rects += mcon(0.675, y_ntap)

@@ -15,6 +15,8 @@ The build needs `PDK_ROOT` to point at the installed kit (it reads `$PDK_ROOT/sk
 
 The project needs the sign-off command `signoff`. `make test` runs `signoff run` on each configuration under `signoff/`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending` with its reason, and `make test` prints that list.
 
+signoff's DRC runs the kit's KLayout deck and Magic's full rules, and neither holds hvtp.3 of the kit's periphery rules, by which hvtp encloses every pfet gate that it marks by 0.18 um: the KLayout deck checks hvtp width and spacing only, and Magic reads hvtp over a gate as the device pfet_01v8_hvt and, of the hvtp rules, checks hvtp.4 only. `python -m ovoid_seed.pdk.hvtp GDS...` checks that one rule on built layouts and exits 1 on a miss or on a file that it cannot read. The unit tests (`tests/test_hvtp.py`) run it on every leaf and array as built, failing on any miss, and on drawn cases at and just under 0.18 um.
+
 ## 2. Cells
 
 The table below lists the leaves drawn so far. Each has a hand-written schematic in `cells/`, a generator in `src/ovoid_seed/leaves/`, and a LEF under `views/lef/` that must equal the rebuilt one. The columns of section 6 and the strips and array of section 7 are built from them; a driver drawn as fingers counts once.
@@ -319,7 +321,7 @@ The repository is laid out as follows.
 
 | path | content |
 |---|---|
-| src/ovoid_seed/pdk/ | layer map read from the kit, cross-sections, rule table, device, contact and via generators |
+| src/ovoid_seed/pdk/ | layer map read from the kit, cross-sections, rule table, device, contact and via generators, and the hvtp.3 check |
 | src/ovoid_seed/leaves/ | leaf generators, the frames of the periphery slices and of the strip, and the mirror check |
 | src/ovoid_seed/column.py, strip_array.py, array.py | tiling plans and layouts of the columns, the strips and the 2 x 2 array |
 | src/ovoid_seed/views/ | LEF, Liberty and Verilog writers |
@@ -336,4 +338,4 @@ The repository is laid out as follows.
 
 ## 9. What CI runs
 
-CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples, the standby study with 64 DRV samples a corner (section 5), the read check of the columns (section 6) and the decoder check (section 7). The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
+CI (`.ci/run`) installs the system packages and the Python environment, builds and characterises the views and runs `make test`, printing the wall time of each stage. It runs `signoff run signoff/ovoid_cells.toml` whole, with the two widened pull-down faults and the spec rows of all three bit cells, the Monte Carlo study of the macro's bit cell (ovoid_bit_gdi) at its CI counts (section 3.1), which includes the evaluation study at 64 samples, the standby study with 64 DRV samples a corner (section 5), the read check of the columns (section 6) and the decoder check (section 7). The unit tests include the hvtp.3 check of every leaf and array (section 1). The Monte Carlo studies of the other two candidates run only in `make study`, because the three together would not fit the studies' CI time. The other configurations, studies and the `make release` items of the plan are not built yet, and each stands in `signoff/pending`.
