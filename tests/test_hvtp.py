@@ -37,7 +37,7 @@ def _around(enclosure, x=0.0, y=0.0):
     return (x - enclosure, y - enclosure, x + 0.15 + enclosure, y + 0.42 + enclosure)
 
 
-# ------------------------------------------------------------------ the limit, drawn by hand
+# ------------------------------------------------------------------ cases that the test draws, at and around the limit
 def test_enclosure_at_the_limit_passes(tmp_path):
     result = check(_gds(tmp_path / "at.gds", [_around(0.18)]))
     assert result.gates == 1 and result.misses == ()
